@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all signoff test deps unit pending blocks clean
+.PHONY: all signoff test deps unit pending blocks gds clean
 
-all: signoff
+all: gds signoff
 
 # Python packages the measurement code and its tests import
 deps:
@@ -30,11 +31,16 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit gds signoff pending
 
 # block benches at the three corners, recorded in doc/blocks.md
 blocks:
-	$(PYTHON) benches/blocks/run.py $(CORNERS) > doc/blocks.md
+	$(PYTHON) benches/blocks/run.py --crossings $(CORNERS) > doc/blocks.md
+
+# drawn core, written under build/ only
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/rawmul_core.py build/gds/rawmul_core.gds
 
 clean:
 	rm -rf build

@@ -20,16 +20,17 @@ Riny ys y 50
 Vlow low 0 dc 0
 Vhigh high 0 dc {vdd}
 
-XVC   vdd 0 vc rawmul_vcgen
-XBIAS vdd 0 vc nb pb nls rawmul_bias
-XINX  vdd 0 x xn low rawmul_inamp
-XINY  vdd 0 y yn low rawmul_inamp
-XPOLX vdd 0 xn xp rawmul_polinv
-XPOLY vdd 0 yn yp rawmul_polinv
-XCORE vdd 0 xp xn yp yn l r rawmul_core
-XDAC  vdd 0 l r nb low low low low low high rawmul_trimdac
-XTIAL vdd 0 l outl fbl nls rawmul_tia
-XTIAR vdd 0 r outr fbr nls rawmul_tia
+XVC   vdd 0 nw vc rawmul_vcgen
+XWB   vdd 0 vc nw rawmul_wellbias
+XBIAS vdd 0 nw vc nb pb nls rawmul_bias
+XINX  vdd 0 nw x xn low rawmul_inamp
+XINY  vdd 0 nw y yn low rawmul_inamp
+XPOLX vdd 0 nw xn xp rawmul_polinv
+XPOLY vdd 0 nw yn yp rawmul_polinv
+XCORE vdd 0 nw xp xn yp yn l r rawmul_core
+XDAC  vdd 0 nw vc l r nb low low low low low high rawmul_trimdac
+XTIAL vdd 0 nw l outl fbl nls rawmul_tia
+XTIAR vdd 0 nw r outr fbr nls rawmul_tia
 XBUFN vdd 0 outl outn pb rawmul_outbuf
 XBUFP vdd 0 outr outp pb rawmul_outbuf
 Cloadp outp 0 500f

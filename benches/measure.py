@@ -16,6 +16,7 @@ RANGE_INPUT   = 0.04      # V, vy of the range bench
 POINT_TOL     = 1e-4      # V, match of a row to a bias point
 BAND_LOW      = 1e3       # Hz, noise band
 BAND_HIGH     = 1e8       # Hz
+NOISE_POINTS  = ("0_0", "80_0", "0_80", "80_80")   # (vx, vy) in mV
 EDGE_TOL      = 1e-6      # relative slack on a band or record edge
 AC_REFERENCE  = 1e6       # Hz, gain reference of the ac bench
 POWER_WINDOW  = 200e-9    # s, averaging window of the power bench
@@ -352,10 +353,9 @@ def trim_figures(table):
 
 
 def noise_figures(table, fs_table):
-    freq, density = increasing(table["freq"], table["onoise"], name="freq")
-    if np.any(density < 0):
-        raise MeasureError("onoise is negative")
-
+    """SNR against the largest integrated output noise of the four points."""
+    freq, *densities = increasing(table["freq"], *(table["on_" + point] for point in NOISE_POINTS),
+                                  name="freq")
     # ngspice's log stepping can stop a hair short of the last frequency,
     # so the band edges get a small relative slack.
     if freq[0] > BAND_LOW * (1 + EDGE_TOL) or freq[-1] < BAND_HIGH * (1 - EDGE_TOL):
@@ -363,15 +363,21 @@ def noise_figures(table, fs_table):
                            f"do not span 1 kHz to 100 MHz")
     low = max(BAND_LOW, freq[0])
     high = min(BAND_HIGH, freq[-1])
-    noise = math.sqrt(integral_between(freq, density ** 2, low, high))
-    if noise == 0:
-        raise MeasureError("integrated noise is zero")
+
+    noise = {}
+    for point, density in zip(NOISE_POINTS, densities):
+        if np.any(density < 0):
+            raise MeasureError(f"on_{point} is negative")
+        noise[point] = math.sqrt(integral_between(freq, density ** 2, low, high))
+        if noise[point] == 0:
+            raise MeasureError(f"integrated noise at {point} is zero")
+    worst = max(noise.values())
 
     _, fs = full_scale(fs_table)
-    return {
-        "vn_uv":  1e6 * noise,
-        "snr_db": 20 * math.log10(abs(fs) / noise),
-    }
+    figures = {"vn_uv": 1e6 * worst, "snr_db": 20 * math.log10(abs(fs) / worst)}
+    for point in NOISE_POINTS:
+        figures[f"vn_{point}_uv"] = 1e6 * noise[point]
+    return figures
 
 
 def power_figures(table):
@@ -471,7 +477,8 @@ BENCHES = {
     "ac":        (ac_figures,       [("ac.txt", ("freq", "mag"))]),
     "range":     (range_figures,    [("range.txt", ("range", "vy", "vout"))]),
     "trim":      (trim_figures,     [("trim.txt", ("code",) + XY_OUT)]),
-    "noise":     (noise_figures,    [("noise.txt", ("freq", "onoise")),
+    "noise":     (noise_figures,    [("noise.txt", ("freq",) + tuple("on_" + point
+                                                                     for point in NOISE_POINTS)),
                                      ("noise_fs.txt", XY_OUT)]),
     "power":     (power_figures,    [("power.txt", ("time", "power"))]),
     "loop":      (loop_figures,     [("loop.txt", ("freq", "re_l", "im_l", "re_r", "im_r"))]),

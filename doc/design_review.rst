@@ -7,7 +7,9 @@ worst corner, before any circuit was drawn. A second set of cases came later fro
 specification and the plan alone. The table below keeps each failing case, how severe it
 was, the fix (or the reason for none) and the test or run that covers it. Cases 13 to 17
 are the second set. Cases 18 to 20 came from the first corner runs of the channel, which
-changed the follower bias and the trim DAC's references. The failing cases of rows 1 to 17
+changed the follower bias and the trim DAC's references. Cases 21 to 24 came from the
+review of the revision after the first channel, worked by reading and arithmetic like the
+first set. The failing cases of rows 1 to 17
 were worked out by hand from the plan's figures, before any simulation. Figures in the fix
 column are from the schematic, and name their run as the design notes do: (BENCH, CORNER)
 for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) for
@@ -156,3 +158,37 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        with two codes each side; the measurement rejects a best code at the edge of the
        search
      - tests of the measurement code (trim search cases)
+   * - 21
+     - Taking each stage's share as the difference of nested netlists, the squarer,
+       adders, back end and front end already sum to 3.4 % at tt before extraction, and
+       the front end's square term stays at 3.1 % at ff hot
+     - blocks dc_nonlinearity at tt and ff hot
+     - the linearity-budget block bench splits the error by stage at three corners:
+       squarer 1.41, core 2.46, core to followers 3.13 and channel 4.39 % at tt (block
+       linearity, tt). The TIA loop gain, the strength balance and a lever for the
+       squarer's compression are open (design notes 17 to 19), and dc_nonlinearity is listed
+     - block bench linearity at three corners; dc_nonlinearity
+   * - 22
+     - Forward well bias raises VC, so ΔLS falls and the follower's bias source goes
+       into triode at ss cold
+     - blocks bandwidth and linearity at ss cold
+     - RLS of 10 segments; ΔLS 0.366, 0.342 and 0.283 V (block tia), peak Vsd of the bias
+       source 110 mV at ss cold with NW applied (block outbuf). The well loop is then held
+       off at the corners, because the front end's square term grows with the bias
+       (design note 12)
+     - block benches outbuf and tia at ss cold; bandwidth
+   * - 23
+     - Both input paths reach the output in proportion to the other input, so (+80, +80)
+       mV is the worst noise point, about 49.4 dB with unit-finger squarer NMOS
+     - blocks snr
+     - the noise bench takes the worst of four points; the squarer NMOS is a stack of four
+       4/0.15 devices at the unit's β, and the SNR is 51.76 dB at (+80, +80) (noise, tt).
+       The noise share by device is in the block record (block noise, tt)
+     - snr; block bench noise
+   * - 24
+     - A switched second input in the amplifier cell that X and Y share costs 0.85 mW and
+       half as much amplifier noise again
+     - blocks power and snr margin
+     - not built; only the Y amplifier is to carry it, as its own block, and range_ratio at
+       ss cold stays listed
+     - power; snr; range_ratio

@@ -3,8 +3,10 @@ RAWMUL design notes
 =======================
 
 Each note gives a failure met while the channel was designed, its cause and its fix. The
-attempts at a limit still missed are recorded at the end. All figures are from the schematic;
-none is from an extracted layout or the model. Each names its run in one of three ways.
+attempts at a limit still missed are recorded at the end. Figures are from the schematic
+unless they say that they come from the extracted core (rawmul_core drawn by
+layout/rawmul_core.py and extracted by signoff, capacitance only); none is from the model.
+Each names its run in one of three ways.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +144,113 @@ output redirection, so it gave the positive excursion alone and wrote a stray fi
 constants follow the blocks, the stale step figure was removed, and the margin is taken on
 the lower device. The record in doc/blocks.md comes from the corrected benches.
 
-11. DC nonlinearity
+11. Channel DC analyses fall back to gmin stepping
+==================================================
+
+Every point of the channel's DC analyses falls back to dynamic gmin stepping (297 of the 297
+points of dcsweep at tt), so one point takes about 1.3 s and the dcsweep bench about 7
+minutes at tt and 12 at ss cold (dcsweep, tt and ss_cold). Scratch runs traced it to the
+level-shift servo of rawmul_bias: a series NMOS pair driven by a loop of gain 3 or more does
+not converge from its own solution when ngspice runs in its HSPICE compatibility mode
+(ngbehavior=hsa, the kit's own setting, which signoff uses). The same two-device test circuit
+converges directly with ngbehavior=a, but that mode changes the channel's output by 0.3 %
+(scratch, tt), so it is not used. The cause in the model is not found and the slow analyses
+stay.
+
+12. Forward well bias made the channel worse
+============================================
+
+rawmul_wellbias drives the n-well NW of every PMOS in an inverter that trips at VC: a PMOS
+replica on NW is compared with a current floor VC/R, and below the floor a loop lowers NW,
+clamped by a divider at 0.238 VDD below VDD. With the floor first chosen (R about
+105 kΩ at ss cold) the loop held NW 0.356 V below VDD at ss cold and at VDD at tt and ff
+hot, drew 23 nA of well current at most, settled in 556 ns and had 106 degrees of phase
+margin (block wellbias, each corner). The core's own error at ss cold fell from 6.87 % to
+3.81 % (core, ss_cold, extracted core), but the channel's rose to 13.23 %
+(dcsweep, ss_cold, extracted core) and the quadrant error to 8.3 % (quadrants, ss_cold).
+The forward bias strengthens the PMOS of every unit finger, so the unity stages no longer
+cancel their square term: the square term of xp - xn grows from 0.91 % with NW at VDD to
+1.85 % at 0.2 V and 2.94 % at 0.36 V (scratch, block frontend with NW forced, ss_cold).
+VC also rises by 47 mV, which takes the follower's bias source to 35 mV above its Vdsat at
+the peak (same scratch runs). With NW forced at 0, 0.12 and 0.24 V below VDD, three vX
+curves of the dcsweep deck gave 5.72, 8.68 and 10.80 % (scratch, ss_cold, extracted core).
+The floor resistor is now three times as long, so the loop stays off at the three corners
+(replica 3.49 µA against a floor of 2.55 µA at ss cold, block wellbias) and acts only below
+the specification's range. The channel's DC nonlinearity at ss cold is then 8.10 %
+(dcsweep, ss_cold, extracted core). The front end must be balanced for a biased well before the
+bias can serve the core; this stays open under core_drive.
+
+13. Follower headroom with the level shift
+==========================================
+
+The follower's bias source kept 86.5 mV of Vsd at the peak at ss cold with NW applied
+(scratch, block outbuf with the real ΔLS), against 120 mV, because ΔLS = Rf·(VDD − VC)/RLS
+falls as VC rises. RLS is now 10 segments instead of 12, and the bias block's replica string
+follows it. ΔLS is 0.366, 0.342 and 0.283 V at tt, ss cold and ff hot (block tia), and the
+source keeps 110 mV at the peak at ss cold with NW applied (block outbuf). The TIA bench's
+squarer stand-in had its wells on VDD and the outbuf bench a fixed ΔLS of 0.35 V; both
+benches now follow the channel.
+
+14. Squarer NMOS noise
+======================
+
+With unit fingers the squarer NMOS flicker noise set 60 % of the output noise, and the
+noise bench took only (0, 0). The bench now takes the worst of (0, 0), (+80, 0), (0, +80)
+and (+80, +80) mV. Each squarer NMOS is now a stack of four 4/0.15 devices, the unit's β at
+four times its gate area; the stack trips within 1.3 mV of the unit finger at every corner
+(scratch, diode-connected inverter). The SNR is 51.76 dB at (+80, +80), the worst point
+(noise, tt). There the squarer NMOS flicker is 15.4 % of the output noise power, its thermal
+noise 16.6 %, the squarer PMOS 16.1 % and the rest 51.8 % (block noise, tt).
+
+15. Schematic fingers and the kit's corner shift
+================================================
+
+The kit's corner threshold shift of nfet_01v8 and pfet_01v8 grows for narrow and short
+devices, and it is computed from the instance's total w even when nf is given. At ss and
+cold one w=8 nf=4 device drew 70.4 µA against 65.0 µA for four separate w=2 fingers
+(scratch, ss_cold); at tt the two agree. A unit inverter of four fingers trips 2.8 mV apart
+in the two forms at ss cold and ff hot (scratch). Magic extracts the drawn core finger by
+finger, so the extracted figures are the ones to trust. The core reads 4.14 % on the
+schematic and 3.81 % extracted at ss cold, with NW applied (core, ss_cold). The blocks
+that stay schematic keep nf.
+
+16. Phase margin with the extracted core
+========================================
+
+The extracted core added capacitance to L and R, and the L loop's phase margin fell to
+59.4 degrees at tt (loop, tt, extracted core). Cf is now 3.4 by 3.4 µm instead of 3 by 3,
+which gives 62.9, 63.0 and 79.2 degrees at tt, ss cold and ff hot (loop, each corner,
+extracted core, with RLS of note 13).
+
+17. A cascoded TIA
+==================
+
+The TIA's loop gain stays near 5.6 at tt (block tia), against a budget of 20. Its
+inverter's gain is gm·(ro ∥ (Rf + Z_in)), and the feedback path of about 3.7 kΩ loads the
+output far more than the devices' ro, so a cascode alone does not help: a trial with
+cascodes on VC gave a loop gain of 4.6 at tt and lost the input at ss cold (scratch, block
+tia). A buffered output or a three-stage amplifier is needed. Not built.
+
+18. Strength of the unit finger at ff hot
+=========================================
+
+At the unit finger's trip point with its drain held at VC, gm is 902 µS for the NMOS and
+787 µS for the PMOS of four fingers at ff hot, 520 and 492 µS at tt, and 132 and 121 µS at
+ss cold (scratch, each corner). The PMOS is the weaker device at every corner, by 13 % at ff
+hot. The well loop could strengthen it at ff hot, but note 12 shows that the front end then
+gains a square term of its own, so the balance is not built.
+
+19. A compressive adder load
+============================
+
+The squarer compresses at tt, and a load that compresses more than the adders' inputs makes
+the adders expand. A load of single 0.15 µm devices, scaled to keep K, gave a core
+nonlinearity of 0.32 % at tt, 11.1 % at ss cold and 0.40 % at ff hot with NW at VDD, and
+2.08 % at ss cold with NW 0.45 V below VDD (scratch, core bench). But the single devices trip
+37, 22 and 60 mV above VC at tt, ss cold and ff hot (scratch), which puts up to 0.85 mA of
+common-mode current into the TIAs, so the load stays a copy of the unit finger.
+
+20. DC nonlinearity
 ===================
 
 The limit is 3 % at every corner. The three attempts below were made at tt.

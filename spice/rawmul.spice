@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------
 
 .include spice/rawmul_vcgen.spice
+.include spice/rawmul_wellbias.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_inamp.spice
 .include spice/rawmul_polinv.spice
@@ -15,23 +16,24 @@
 
 .subckt rawmul VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 
-* references
-XVC   VDD VSS VC rawmul_vcgen
-XBIAS VDD VSS VC NB PB NLS rawmul_bias
+* references, n-well bias of the inverters
+XVC   VDD VSS NW VC rawmul_vcgen
+XWB   VDD VSS VC NW rawmul_wellbias
+XBIAS VDD VSS NW VC NB PB NLS rawmul_bias
 
 * front end, the X amplifier stays in the standard range
-XINX  VDD VSS X XN VSS rawmul_inamp
-XINY  VDD VSS Y YN RANGE rawmul_inamp
-XPOLX VDD VSS XN XP rawmul_polinv
-XPOLY VDD VSS YN YP rawmul_polinv
+XINX  VDD VSS NW X XN VSS rawmul_inamp
+XINY  VDD VSS NW Y YN RANGE rawmul_inamp
+XPOLX VDD VSS NW XN XP rawmul_polinv
+XPOLY VDD VSS NW YN YP rawmul_polinv
 
 * multiplier core and offset trim
-XCORE VDD VSS XP XN YP YN L R rawmul_core
-XDAC  VDD VSS L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
+XCORE VDD VSS NW XP XN YP YN L R rawmul_core
+XDAC  VDD VSS NW VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
 
 * current to voltage, current into L lowers OUTN
-XTIAL VDD VSS L OUTL OUTL NLS rawmul_tia
-XTIAR VDD VSS R OUTR OUTR NLS rawmul_tia
+XTIAL VDD VSS NW L OUTL OUTL NLS rawmul_tia
+XTIAR VDD VSS NW R OUTR OUTR NLS rawmul_tia
 
 * output followers
 XBUFN VDD VSS OUTL OUTN PB rawmul_outbuf

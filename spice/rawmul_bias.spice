@@ -2,15 +2,13 @@
 * rawmul_bias.spice   Replica bias for followers, sinks and trim DAC
 * ------------------------------------------------------------------
 
-* four 550 ohm segments of the TIA's resistor
+* two 550 ohm segments, half the TIA's Rf
 .subckt rawmul_bias_string A B VSS
 XR1 A  n1 VSS sky130_fd_pr__res_high_po_1p41 l=1.18
-XR2 n1 n2 VSS sky130_fd_pr__res_high_po_1p41 l=1.18
-XR3 n2 n3 VSS sky130_fd_pr__res_high_po_1p41 l=1.18
-XR4 n3 B  VSS sky130_fd_pr__res_high_po_1p41 l=1.18
+XR2 n1 B  VSS sky130_fd_pr__res_high_po_1p41 l=1.18
 .ends rawmul_bias_string
 
-.subckt rawmul_bias VDD VSS VC NB PB NLS
+.subckt rawmul_bias VDD VSS NW VC NB PB NLS
 
 * PB: one replica unit and one sink unit into two bias source copies
 * The replica unit alone falls tenfold at ss cold and starves the
@@ -26,7 +24,7 @@ XPBD2   PB    PB    VDD   VDD  sky130_fd_pr__pfet_01v8 w=24    l=0.3   ad=6.96  
 * The replica is seven copies of the TIA's RLS and Rf in series, so one
 * sink unit carries the seventh part of the level-shift current. Node x
 * is the copy of the TIA input and d of its output.
-XLS1    VDD   ls1   VSS  rawmul_bias_string   $ 7 x RLS, 84 segments
+XLS1    VDD   ls1   VSS  rawmul_bias_string   $ 7 x RLS, 70 segments
 XLS2    ls1   ls2   VSS  rawmul_bias_string
 XLS3    ls2   ls3   VSS  rawmul_bias_string
 XLS4    ls3   ls4   VSS  rawmul_bias_string
@@ -46,30 +44,51 @@ XLS17   ls16  ls17  VSS  rawmul_bias_string
 XLS18   ls17  ls18  VSS  rawmul_bias_string
 XLS19   ls18  ls19  VSS  rawmul_bias_string
 XLS20   ls19  ls20  VSS  rawmul_bias_string
-XLS21   ls20  x     VSS  rawmul_bias_string
+XLS21   ls20  ls21  VSS  rawmul_bias_string
+XLS22   ls21  ls22  VSS  rawmul_bias_string
+XLS23   ls22  ls23  VSS  rawmul_bias_string
+XLS24   ls23  ls24  VSS  rawmul_bias_string
+XLS25   ls24  ls25  VSS  rawmul_bias_string
+XLS26   ls25  ls26  VSS  rawmul_bias_string
+XLS27   ls26  ls27  VSS  rawmul_bias_string
+XLS28   ls27  ls28  VSS  rawmul_bias_string
+XLS29   ls28  ls29  VSS  rawmul_bias_string
+XLS30   ls29  ls30  VSS  rawmul_bias_string
+XLS31   ls30  ls31  VSS  rawmul_bias_string
+XLS32   ls31  ls32  VSS  rawmul_bias_string
+XLS33   ls32  ls33  VSS  rawmul_bias_string
+XLS34   ls33  ls34  VSS  rawmul_bias_string
+XLS35   ls34  x     VSS  rawmul_bias_string
 XFS1    x     fs1   VSS  rawmul_bias_string   $ 7 x Rf, 28 segments
 XFS2    fs1   fs2   VSS  rawmul_bias_string
 XFS3    fs2   fs3   VSS  rawmul_bias_string
 XFS4    fs3   fs4   VSS  rawmul_bias_string
 XFS5    fs4   fs5   VSS  rawmul_bias_string
 XFS6    fs5   fs6   VSS  rawmul_bias_string
-XFS7    fs6   d     VSS  rawmul_bias_string
+XFS7    fs6   fs7   VSS  rawmul_bias_string
+XFS8    fs7   fs8   VSS  rawmul_bias_string
+XFS9    fs8   fs9   VSS  rawmul_bias_string
+XFS10   fs9   fs10  VSS  rawmul_bias_string
+XFS11   fs10  fs11  VSS  rawmul_bias_string
+XFS12   fs11  fs12  VSS  rawmul_bias_string
+XFS13   fs12  fs13  VSS  rawmul_bias_string
+XFS14   fs13  d     VSS  rawmul_bias_string
 XMS1a   d     NLS   ms1   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one sink unit
 XMS1b   ms1   NLS   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * servo amplifier, two inverting stages
 XA1n1   y     x     a1n   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58    $ 4 unit fingers, trips at VC
 XA1n2   a1n   x     VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58 
-XA1p1   y     x     a1p   VDD  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XA1p2   a1p   x     VDD   VDD  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
+XA1p1   y     x     a1p   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
+XA1p2   a1p   x     VDD   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
 XL1n1   y     y     l1n   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58    $ diode load, stage gain of one
 XL1n2   l1n   y     VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58 
-XL1p1   y     y     l1p   VDD  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XL1p2   l1p   y     VDD   VDD  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
+XL1p1   y     y     l1p   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
+XL1p2   l1p   y     VDD   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
 XA2n1   NLS   y     a2n   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58    $ high-gain stage drives NLS
 XA2n2   a2n   y     VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58 
-XA2p1   NLS   y     a2p   VDD  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XA2p2   a2p   y     VDD   VDD  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
+XA2p1   NLS   y     a2p   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
+XA2p2   a2p   y     VDD   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
 XCN     NLS   VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ dominant pole of the servo
 
 * NB: I_NB = (VDD - VC) / R_NB, scaled down from the replica current

@@ -1,36 +1,44 @@
 * ----------------------------------------------------------------------
 * rawmul_squarer.spice    Four split-gate inverters of the core
 * ----------------------------------------------------------------------
-* L - R = (bn + bp)(v1^2 - v2^2). Each inverter has 8 unit fingers. The
-* width sets the output noise against full scale and the adders' load.
+* L - R = (bn + bp)(v1^2 - v2^2). Each inverter has 8 fingers. The P
+* side is the unit finger. The N side is a stack of four 4/0.15 devices,
+* the unit's beta at four times its gate area, which cuts the NMOS
+* flicker noise; it trips within 1.3 mV of the unit finger at every
+* corner.
 
-.subckt rawmul_squarer VDD VSS V1P V1N V2P V2N L R
+.subckt rawmul_squarer VDD VSS NW V1P V1N V2P V2N L R
 
 * A: P on V1P, N on V2P, into L
-XMPA1 L   V1P PA  VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMPA2 PA  V1P VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMNA1 L   V2P NA  VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNA2 NA  V2P VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPA1 L   V1P PA  NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMPA2 PA  V1P VDD NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNA1 L   V2P NA1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNA2 NA1 V2P NA2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNA3 NA2 V2P NA3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNA4 NA3 V2P VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * B: P on V1N, N on V2N, into L
-XMPB1 L   V1N PB  VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMPB2 PB  V1N VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMNB1 L   V2N NB  VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNB2 NB  V2N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPB1 L   V1N PB  NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMPB2 PB  V1N VDD NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNB1 L   V2N NB1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNB2 NB1 V2N NB2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNB3 NB2 V2N NB3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNB4 NB3 V2N VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * C: P on V2P, N on V1P, into R
-XMPC1 R   V2P PC  VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMPC2 PC  V2P VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMNC1 R   V1P NC  VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNC2 NC  V1P VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPC1 R   V2P PC  NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMPC2 PC  V2P VDD NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNC1 R   V1P NC1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNC2 NC1 V1P NC2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNC3 NC2 V1P NC3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNC4 NC3 V1P VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * D: P on V2N, N on V1N, into R
-XMPD1 R   V2N PD  VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMPD2 PD  V2N VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMND1 R   V1N ND  VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMND2 ND  V1N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPD1 R   V2N PD  NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMPD2 PD  V2N VDD NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMND1 R   V1N ND1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMND2 ND1 V1N ND2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMND3 ND2 V1N ND3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMND4 ND3 V1N VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* wire loads
-CwL L VSS 10f
-CwR R VSS 10f
 .ends rawmul_squarer

@@ -2,34 +2,32 @@
 * rawmul_tia.spice    Inverter transimpedance stage with level shift
 * ------------------------------------------------------------------
 
-.subckt rawmul_tia VDD VSS IN OUT FB NLS
+.subckt rawmul_tia VDD VSS NW IN OUT FB NLS
 
 * inverter amplifier
 XMN1    OUT   IN    NI    VSS  sky130_fd_pr__nfet_01v8 w=20    l=0.15  nf=10 ad=5.80   as=5.80   pd=40.58  ps=40.58   $ 10 unit fingers, trips at VC
 XMN2    NI    IN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=20    l=0.15  nf=10 ad=5.80   as=5.80   pd=40.58  ps=40.58
-XMP1    OUT   IN    PI    VDD  sky130_fd_pr__pfet_01v8 w=80    l=0.15  nf=10 ad=23.20  as=23.20  pd=160.58 ps=160.58
-XMP2    PI    IN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=80    l=0.15  nf=10 ad=23.20  as=23.20  pd=160.58 ps=160.58
+XMP1    OUT   IN    PI    NW  sky130_fd_pr__pfet_01v8 w=80    l=0.15  nf=10 ad=23.20  as=23.20  pd=160.58 ps=160.58
+XMP2    PI    IN    VDD   NW  sky130_fd_pr__pfet_01v8 w=80    l=0.15  nf=10 ad=23.20  as=23.20  pd=160.58 ps=160.58
 
 * feedback
 XRF1    IN    rf1   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18   $ 4 segments of 550 ohm, 2.2 kohm
 XRF2    rf1   rf2   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
 XRF3    rf2   rf3   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
 XRF4    rf3   FB    VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XCF     IN    FB    sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0   $ sets loop phase margin
+XCF     IN    FB    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4   $ sets loop phase margin
 
 * level shift
-XRLS1   VDD   rls1  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18   $ 12 segments, three times Rf sets the shift
-XRLS2   rls1   rls2   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS3   rls2   rls3   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS4   rls3   rls4   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS5   rls4   rls5   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS6   rls5   rls6   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS7   rls6   rls7   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS8   rls7   rls8   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS9   rls8   rls9   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS10  rls9   rls10  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS11  rls10  rls11  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XRLS12  rls11 IN    VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS1   VDD   rls1  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18   $ 10 segments, 2.5 times Rf sets the shift
+XRLS2   rls1  rls2  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS3   rls2  rls3  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS4   rls3  rls4  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS5   rls4  rls5  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS6   rls5  rls6  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS7   rls6  rls7  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS8   rls7  rls8  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS9   rls8  rls9  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
+XRLS10  rls9  IN    VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
 
 * sink for the level-shift current
 XS1a    OUT   NLS   s1    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 7 unit N stacks, copies of the bias replica

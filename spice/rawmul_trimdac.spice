@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------
 * Bit k steers 2^k PMOS units and 2^k NMOS units between L and R, so
 * I(L) - I(R) = 2 Iu (2 code - 63) and the common-mode current does not
-* depend on the code. Eight NB copies (16 uA) set Iu near 1/3 uA at tt, so
-* one step is 1.3 % of full scale and the span about +-42 %.
+* depend on the code. Iu follows a replica of the squarer's full-scale
+* current, so one step follows full scale over the corners.
 * Every unit is four W=2 L=2 devices in series (1/4 square, 16 um2), which
 * keeps the unit mismatch near 1 % at the strong-inversion density.
 * Cascodes and steering switches are scaled by bit to share the headroom.
@@ -112,50 +112,161 @@ CwNC  NC  VSS 2f
 .ends rawmul_trimdac_switch
 
 * ----------------------------------------------------------------------
+* Unit current reference
+* ----------------------------------------------------------------------
+* four 550 ohm segments, the TIA's resistor
+.subckt rawmul_trimdac_string A B VSS
+XR1 A  n1 VSS sky130_fd_pr__res_high_po_1p41 l=1.18
+XR2 n1 n2 VSS sky130_fd_pr__res_high_po_1p41 l=1.18
+XR3 n2 n3 VSS sky130_fd_pr__res_high_po_1p41 l=1.18
+XR4 n3 B  VSS sky130_fd_pr__res_high_po_1p41 l=1.18
+.ends rawmul_trimdac_string
+
+* M sinks In(VC + dV) + In(VC - dV) - 2 Ip(VC) of four-finger squarer
+* copies, the N half of the squarer's full-scale current, and PR is
+* servoed until its sources put that current back into M at VC.
+.subckt rawmul_trimdac_ref VDD VSS NW VC NB PR
+
+* drive current (VDD - VC)/R, with Q held at VC
+XRT1    VDD   t1    VSS  rawmul_trimdac_string
+XRT2    t1    t2    VSS  rawmul_trimdac_string
+XRT3    t2    t3    VSS  rawmul_trimdac_string
+XRT4    t3    t4    VSS  rawmul_trimdac_string
+XRT5    t4    t5    VSS  rawmul_trimdac_string
+XRT6    t5    t6    VSS  rawmul_trimdac_string
+XRT7    t6    t7    VSS  rawmul_trimdac_string
+XRT8    t7    t8    VSS  rawmul_trimdac_string
+XRT9    t8    t9    VSS  rawmul_trimdac_string
+XRT10   t9    t10   VSS  rawmul_trimdac_string
+XRT11   t10   t11   VSS  rawmul_trimdac_string
+XRT12   t11   t12   VSS  rawmul_trimdac_string
+XRT13   t12   t13   VSS  rawmul_trimdac_string
+XRT14   t13   t14   VSS  rawmul_trimdac_string
+XRT15   t14   t15   VSS  rawmul_trimdac_string
+XRT16   t15   t16   VSS  rawmul_trimdac_string
+XRT17   t16   t17   VSS  rawmul_trimdac_string
+XRT18   t17   t18   VSS  rawmul_trimdac_string
+XRT19   t18   t19   VSS  rawmul_trimdac_string
+XRT20   t19   Q     VSS  rawmul_trimdac_string
+XQS1    Q     NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQS2    Q     NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQS3    Q     NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQS4    Q     NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQS5    Q     NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQS6    Q     NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQS7    Q     NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQS8    Q     NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VP and VM about VC
+* The string is tapped at VC, so the main VC node carries only the
+* difference of the two drive copies. dV is a fixed share of VDD - VC,
+* set by the ratio of this string to the one above.
+XDS1    VM    NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDS2    VM    NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDS3    VM    NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDS4    VM    NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM1    DG    NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM2    DG    NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM3    DG    NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM4    DG    NQ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP1    DG    DG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP2    DG    DG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP3    DG    DG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP4    DG    DG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDQ1    VP    DG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDQ2    VP    DG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDQ3    VP    DG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDQ4    VP    DG    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRU1    VP    u1    VSS  rawmul_trimdac_string
+XRU2    u1    u2    VSS  rawmul_trimdac_string
+XRU3    u2    u3    VSS  rawmul_trimdac_string
+XRU4    u3    VC    VSS  rawmul_trimdac_string
+XRD1    VC    d1    VSS  rawmul_trimdac_string
+XRD2    d1    d2    VSS  rawmul_trimdac_string
+XRD3    d2    d3    VSS  rawmul_trimdac_string
+XRD4    d3    VM    VSS  rawmul_trimdac_string
+
+* drive servo, Q against VC
+* The pairs run from NB, so their gain and slew do not follow the corner.
+XTQ1    tq    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQ2    tq    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQA     YQ    Q     tq    VSS  sky130_fd_pr__nfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQB     NQ    VC    tq    VSS  sky130_fd_pr__nfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQPD    YQ    YQ    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQPO    NQ    YQ    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQCC    NQ    Q     sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* squarer replica, N at VC -+ dV, P at VC
+XRNA1   M     VP    na    VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNA2   na    VP    VSS   VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNB1   M     VM    nm    VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNB2   nm    VM    VSS   VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRP1    M     VC    rp    NW   sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XRP2    rp    VC    VDD   NW   sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* replica servo, M against VC
+XTS1    ts    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTS2    ts    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSA     Y     M     ts    VSS  sky130_fd_pr__nfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSB     PR    VC    ts    VSS  sky130_fd_pr__nfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSPD    Y     Y     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPO    PR    Y     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCC    PR    M     sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* sources into M, 21 copies of the PR line
+XMS1    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS2    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS3    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS4    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS5    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS6    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS7    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS8    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS9    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS10   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS11   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS12   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS13   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS14   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS15   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS16   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS17   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS18   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS19   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS20   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS21   M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* wire loads
+CwM   M   VSS 10f
+CwPR  PR  VSS 5f
+CwVP  VP  VSS 5f
+CwVM  VM  VSS 5f
+CwQ   Q   VSS 5f
+CwNQ  NQ  VSS 5f
+CwY   Y   VSS 2f
+.ends rawmul_trimdac_ref
+
+* ----------------------------------------------------------------------
 * DAC
 * ----------------------------------------------------------------------
-.subckt rawmul_trimdac VDD VSS L R NB T0 T1 T2 T3 T4 T5
+.subckt rawmul_trimdac VDD VSS NW VC L R NB T0 T1 T2 T3 T4 T5
 
-* PMOS reference, 8 NB copies (16 uA) into 12 single W=2 L=2 diodes.
-* A single device is worth about four units, so Iu is near 1/3 uA. The
-* references are single devices to keep their gate area off PB and NS,
-* which must slew at start-up; their mismatch moves only the span.
-XMA1 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA2 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA3 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA5 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA6 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA7 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA8 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD4 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD5 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD6 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD7 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD8 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD9 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD10 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD11 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD12 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit current reference
+XREF VDD VSS NW VC NB PR rawmul_trimdac_ref
 
-* NMOS reference, 14 single devices each way (17 uA)
-XPM1 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM2 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM3 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM4 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM5 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM6 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM7 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM8 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM9 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM10 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM11 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM12 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM13 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM14 NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS reference, 12 PR copies into 14 single W=2 L=2 diodes
+XPM1 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM2 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM3 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM4 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM5 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM6 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM7 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM8 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM9 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM10 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM11 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM12 NS PR VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XND1 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XND2 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XND3 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -170,6 +281,35 @@ XND11 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XND12 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XND13 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XND14 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS reference, 12 NS copies into 12 single W=2 L=2 diodes
+* A single diode device is worth about four units, so Iu is near 0.4 uA
+* at tt. The references are single devices to keep their gate area off
+* PB and NS, which must slew at start-up; their mismatch moves only the span.
+XMA1 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA2 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA5 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA6 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA7 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA8 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA9 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA10 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA11 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA12 PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD4 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD5 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD6 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD7 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD8 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD9 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD10 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD11 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD12 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascode bias, two single devices into two chains of 8 in series
 XPCN1 CN PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -215,6 +355,7 @@ XW5 VDD VSS L R T5 SRC5 SNK5 CP CN rawmul_trimdac_switch wcp=8 wcn=4 wsp=4
 CwL  L  VSS 5f
 CwR  R  VSS 5f
 CwNB NB VSS 5f
+CwPR PR VSS 5f
 CwPB PB VSS 5f
 CwNS NS VSS 5f
 CwCP CP VSS 5f

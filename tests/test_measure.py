@@ -528,11 +528,17 @@ def noise_fs(fs=0.016):
     return multiplier(fs / FS_IN ** 2, offset=0.001)
 
 
+def noise_table(freq, density, **others):
+    """Noise data with density at every point but those given in others."""
+    columns = {"on_" + point: others.get(point, density) for point in measure.NOISE_POINTS}
+    return table(freq=freq, **columns)
+
+
 def test_noise_white_and_flicker():
     freq = np.logspace(math.log10(500), math.log10(2e8), 600)
     density = np.sqrt(WHITE ** 2 + FLICKER / freq)
     noise = math.sqrt(WHITE ** 2 * (1e8 - 1e3) + FLICKER * math.log(1e5))
-    figures = measure.noise_figures(table(freq=freq, onoise=density), noise_fs())
+    figures = measure.noise_figures(noise_table(freq, density), noise_fs())
     assert figures["vn_uv"] == pytest.approx(1e6 * noise, rel=1e-4)
     assert figures["snr_db"] == pytest.approx(20 * math.log10(0.016 / noise), abs=1e-3)
 
@@ -543,16 +549,38 @@ def test_noise_band_edges(fs):
     freq = np.logspace(2, 9, 701)
     density = np.where((freq < 700) | (freq > 1.5e8), 50 * WHITE, WHITE)
     noise = WHITE * math.sqrt(1e8 - 1e3)
-    figures = measure.noise_figures(table(freq=freq, onoise=density), noise_fs(fs))
+    figures = measure.noise_figures(noise_table(freq, density), noise_fs(fs))
     assert figures["vn_uv"] == pytest.approx(1e6 * noise, rel=1e-9)
     assert figures["snr_db"] == pytest.approx(20 * math.log10(abs(fs) / noise), abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", ["0_0", "80_80", "80_0"])
+def test_noise_takes_worst_point(worst):
+    # one point twice as noisy as the rest sets the figure, wherever it is
+    freq = np.logspace(2, 9, 141)
+    density = np.full_like(freq, WHITE)
+    figures = measure.noise_figures(noise_table(freq, density, **{worst: 2 * density}), noise_fs())
+    noise = 2 * WHITE * math.sqrt(1e8 - 1e3)
+    assert figures["vn_uv"] == pytest.approx(1e6 * noise, rel=1e-6)
+    assert figures["snr_db"] == pytest.approx(20 * math.log10(0.016 / noise), abs=1e-4)
+    assert figures[f"vn_{worst}_uv"] == pytest.approx(1e6 * noise, rel=1e-6)
+    for point in measure.NOISE_POINTS:
+        if point != worst:
+            assert figures[f"vn_{point}_uv"] == pytest.approx(0.5e6 * noise, rel=1e-6)
+
+
+def test_noise_negative_density():
+    freq = np.logspace(2, 9, 141)
+    density = np.full_like(freq, WHITE)
+    with pytest.raises(MeasureError, match="on_0_80 is negative"):
+        measure.noise_figures(noise_table(freq, density, **{"0_80": -density}), noise_fs())
 
 
 @pytest.mark.parametrize("low, high", [(2e3, 2e8), (500, 5e7)])
 def test_noise_band_not_spanned(low, high):
     freq = np.logspace(math.log10(low), math.log10(high), 300)
     with pytest.raises(MeasureError, match="do not span"):
-        measure.noise_figures(table(freq=freq, onoise=np.full_like(freq, WHITE)), noise_fs())
+        measure.noise_figures(noise_table(freq, np.full_like(freq, WHITE)), noise_fs())
 
 
 # ------------------------------------------------------------------
@@ -702,7 +730,7 @@ def bench_files(bench):
         "ac":        {"ac.txt": table(freq=freq, mag=mag)},
         "range":     {"range.txt": ranges(2.0, 8.0)},
         "trim":      {"trim.txt": trims(1e-3 * (CODES - 20.3), FS_BY_CODE)},
-        "noise":     {"noise.txt": table(freq=noise_freq, onoise=np.full_like(noise_freq, WHITE)),
+        "noise":     {"noise.txt": noise_table(noise_freq, np.full_like(noise_freq, WHITE)),
                       "noise_fs.txt": noise_fs()},
         "power":     {"power.txt": power_trace()},
         "loop":      {"loop.txt": loops(two_pole(100, 1e6, 50e6), two_pole(80, 1e6, 20e6))},
@@ -767,7 +795,7 @@ def test_command_fails_on_case(bench, case, reason):
 
 
 def test_command_fails_on_missing_file(tmp_path):
-    write_table(tmp_path / "noise.txt", table(freq=[1e2, 1e9], onoise=[1e-8, 1e-8]))
+    write_table(tmp_path / "noise.txt", noise_table([1e2, 1e9], np.array([1e-8, 1e-8])))
     result = run("noise", tmp_path)
     assert_failed(result)
     assert "noise_fs.txt: no such file" in result.stderr

@@ -12,6 +12,7 @@ rawmul_bias block bench
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_vcgen.spice
+.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
 * supplies ramp from zero in 100 ns, each block on its own rail
@@ -21,25 +22,31 @@ VDDT vddt 0 pwl(0 0 100n {vsupply})
 VDDR vddr 0 pwl(0 0 100n {vsupply})
 
 * artificial ground, the channel's own block
-XVC  vddr 0 vc rawmul_vcgen
+XVC  vddr 0 nw vc rawmul_vcgen
+XWB  vddr 0 vc nw rawmul_wellbias
 
 * device under test, DAC reference load of four W=2 L=2 gates
-XBIAS vddb 0 vc nb pb nls rawmul_bias
-XDAC  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4
+XBIAS vddb 0 nw vc nb pb nls rawmul_bias
+XDAC1 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC2 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC3 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC4 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VDD2  dd 0 0.9
 
 * real sink and bias loads: two TIAs with IN at VC and OUT at the shifted level
 ETIN  tin  0 vc 0 1
 ETOUT tout 0 vol 0 1
 EVOL  vol  0 vol_src 0 1
-BVOL  vol_src 0 v = v(vc) - (v(vdd) - v(vc)) / 3
-XTIA1 vddt 0 tin tout tout nls rawmul_tia
-XTIA2 vddt 0 tin tout tout nls rawmul_tia
+BVOL  vol_src 0 v = v(vc) - (v(vdd) - v(vc)) / 2.5
+XTIA1 vddt 0 nw tin tout tout nls rawmul_tia
+XTIA2 vddt 0 nw tin tout tout nls rawmul_tia
 
 * RLS copy from VDD to VC, for the reference current
 XRC1 vdd rc1 0 rawmul_bias_string
 XRC2 rc1 rc2 0 rawmul_bias_string
-XRC3 rc2 rcm 0 rawmul_bias_string
+XRC3 rc2 rc3 0 rawmul_bias_string
+XRC4 rc3 rc4 0 rawmul_bias_string
+XRC5 rc4 rcm 0 rawmul_bias_string
 VRC  rcm rcv 0
 ERC  rcv 0 vc 0 1
 

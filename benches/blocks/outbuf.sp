@@ -11,18 +11,22 @@ rawmul_outbuf block bench
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_vcgen.spice
+.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
 VDD  vdd  0 {vsupply}
 VDDB vddb 0 {vsupply}
 
 * artificial ground, the channel's own block
-XVC  vdd 0 vc rawmul_vcgen
-XBIAS vdd 0 vc nb pb nls rawmul_bias
+XVC  vdd 0 nw vc rawmul_vcgen
+XWB  vdd 0 vc nw rawmul_wellbias
+XBIAS vdd 0 nw vc nb pb nls rawmul_bias
 
-* TIA output stand-in at VC - delta_ls, peak adds 150 mV
-.param dls = 0.35
-VIN  in vc dc {-dls} ac 1
+* TIA output stand-in at VC - delta_ls, delta_ls = (Rf/RLS)(VDD - VC);
+* the peak below adds 115 mV, half the TIA's full-scale swing
+.param rf_over_rls = 0.4
+BLS  ls 0 v = v(vc) - {rf_over_rls}*(v(vdd) - v(vc))
+VIN  in ls dc 0 ac 1
 XBUF vddb 0 in out pb rawmul_outbuf
 CL   out 0 500f
 
@@ -52,7 +56,7 @@ let gain_lf = abs(v(out)[0])
 echo "gain_lf = $&gain_lf"
 echo "pole_mhz = $&pole_mhz"
 
-alter vin dc = -0.20
+alter vin dc = 0.115
 op
 let vsd = 1000 * (v(vdd) - v(out))
 let vdsat = abs(@m.xbuf.xb1.msky130_fd_pr__pfet_01v8[vdsat])

@@ -9,6 +9,10 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 
 # corner: process, supply, temperature, resistor and capacitor corner
@@ -18,10 +22,33 @@ CORNERS = {
     "ff_hot":  ("ff", 1.89, 105, "low",     "low",     "low", "low"),
 }
 
-BENCHES = ["frontend", "tia", "outbuf", "bias", "trimdac"]
+# crossings of the specification's ranges, run once with the short benches
+CROSSINGS = {
+    "ss_cold_rc_low":  ("ss", 1.71, -20, "low",     "low",     "low",  "low"),
+    "ff_hot_rc_high":  ("ff", 1.71, 105, "high",    "high",    "high", "high"),
+    "tt_r_low":        ("tt", 1.80,  27, "low",     "low",     "low",  "low"),
+    "tt_r_high":       ("tt", 1.80,  27, "high",    "high",    "high", "high"),
+}
+CORNERS.update(CROSSINGS)
+SHORT = ["tia", "outbuf", "bias", "frontend", "wellbias"]
+
+BENCHES = ["frontend", "tia", "outbuf", "bias", "trimdac", "noise", "linearity", "wellbias"]
 LIB_LINE = re.compile(r"^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", re.M)
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.M)
 SUPPLY_LINE = re.compile(r"^\.param\s+(vsupply|supply|vdd)\s*=\s*\S+\s*$", re.M)
+# benches whose data files are measured here, as figure: file
+SWEEPS = {
+    "linearity": {"squarer_pct": "squarer.txt", "core_pct": "core.txt",
+                  "backend_pct": "backend.txt", "channel_pct": "channel.txt"},
+}
+# output noise groups of the noise bench, squarer devices by polarity
+SQUARER = "onoise_total.m.xdut.xcore.xsq.xm"
+NOISE_GROUPS = {
+    "squarer_n_flicker_pct": (SQUARER + "n", ".1overf"),
+    "squarer_n_thermal_pct": (SQUARER + "n", ".id"),
+    "squarer_p_flicker_pct": (SQUARER + "p", ".1overf"),
+    "squarer_p_thermal_pct": (SQUARER + "p", ".id"),
+}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -52,6 +79,22 @@ def deck_for(text, corner):
     return SUPPLY_LINE.sub(lambda m: f".param {m.group(1)} = {supply:.2f}", text)
 
 
+def noise_shares(figures):
+    """Shares of the output noise power by group, from the noise summary."""
+    total = figures.get("onoise_total")
+    if not total:
+        raise SystemExit("noise: no onoise_total in the summary")
+    shares = {"total_uv": 1e6 * total}
+    for name, (prefix, part) in NOISE_GROUPS.items():
+        power = sum(value ** 2 for key, value in figures.items()
+                    if key.startswith(prefix) and key.endswith(part))
+        if power == 0:
+            raise SystemExit(f"noise: no device matches {prefix}*{part}")
+        shares[name] = 100 * power / total ** 2
+    shares["rest_pct"] = 100 - sum(shares[name] for name in NOISE_GROUPS)
+    return shares
+
+
 def run(bench, corner):
     folder = os.path.join("build", "blocks", corner, bench)
     os.makedirs(folder, exist_ok=True)
@@ -60,7 +103,13 @@ def run(bench, corner):
         text = deck_for(source.read(), corner)
     with open(deck, "w") as out:
         out.write(text)
-    done = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, timeout=3600)
+    # The kit's own ngspice settings, which signoff's runs use as well; the
+    # deck runs in its folder, so includes are found through sourcepath.
+    with open(os.path.join(folder, ".spiceinit"), "w") as out:
+        out.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+                  f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=3600)
     with open(os.path.join(folder, "run.log"), "w") as log:
         log.write(done.stdout + done.stderr)
     figures = {}
@@ -70,14 +119,49 @@ def run(bench, corner):
             figures[match.group(1)] = float(match.group(2))
     if done.returncode != 0 or not figures:
         raise SystemExit(f"{bench} at {corner}: ngspice failed or printed no figure, see {folder}/run.log")
+    for name, data in SWEEPS.get(bench, {}).items():
+        try:
+            table = measure.read_table(os.path.join(folder, data), ("vx", "vy", "vout"))
+            figures[name] = measure.dcsweep_figures(table)["nonlinearity_pct"]
+        except measure.MeasureError as error:
+            raise SystemExit(f"{bench} at {corner}: {error}") from None
+    if bench == "noise":
+        figures = noise_shares(figures)
+    if bench == "linearity":
+        figures["adders_share_pct"] = figures["core_pct"] - figures["squarer_pct"]
+        figures["backend_share_pct"] = figures["backend_pct"] - figures["core_pct"]
+        figures["frontend_share_pct"] = figures["channel_pct"] - figures["backend_pct"]
     return figures
 
 
-def main(corners):
+def table(bench, corners, results):
+    names = []
+    for corner in corners:
+        names += [name for name in results[(bench, corner)] if name not in names]
+    print()
+    print(bench)
+    print("-" * len(bench))
+    print()
+    print("| figure | " + " | ".join(corners) + " |")
+    print("|---|" + "---|" * len(corners))
+    for name in names:
+        cells = []
+        for corner in corners:
+            value = results[(bench, corner)].get(name)
+            cells.append("missing" if value is None else f"{value:.4g}")
+        print(f"| {name} | " + " | ".join(cells) + " |")
+
+
+def main(argv):
+    crossings = "--crossings" in argv
+    corners = [name for name in argv if name != "--crossings"] or [
+        name for name in CORNERS if name not in CROSSINGS]
     for corner in corners:
         if corner not in CORNERS:
             raise SystemExit(f"unknown corner {corner}")
     jobs = [(bench, corner) for bench in BENCHES for corner in corners]
+    if crossings:
+        jobs += [(bench, corner) for bench in SHORT for corner in CROSSINGS]
     with ThreadPoolExecutor(max_workers=4) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
@@ -87,22 +171,19 @@ def main(corners):
     print("Written by benches/blocks/run.py (make blocks) from the block benches, on the schematic.")
     print("Each table gives one bench's printed figures at the corners it was run at.")
     for bench in BENCHES:
-        names = []
-        for corner in corners:
-            names += [name for name in results[(bench, corner)] if name not in names]
+        table(bench, corners, results)
+    if crossings:
         print()
-        print(bench)
-        print("-" * len(bench))
+        print("Crossings")
+        print("=========")
         print()
-        print("| figure | " + " | ".join(corners) + " |")
-        print("|---|" + "---|" * len(corners))
-        for name in names:
-            cells = []
-            for corner in corners:
-                value = results[(bench, corner)].get(name)
-                cells.append("missing" if value is None else f"{value:.4g}")
-            print(f"| {name} | " + " | ".join(cells) + " |")
+        print("The short benches at the crossings of the supply, temperature and passive ranges:")
+        for name, (process, supply, temp, res, *_rest) in CROSSINGS.items():
+            print(f"{name} is {process} at {supply:.2f} V and {temp} C with {res} resistors "
+                  f"and capacitors.")
+        for bench in SHORT:
+            table(bench, list(CROSSINGS), results)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or list(CORNERS))
+    main(sys.argv[1:])

@@ -12,6 +12,7 @@ rawmul_tia block bench
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_vcgen.spice
+.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
 * supplies, TIA on its own rail for the power figure
@@ -19,18 +20,21 @@ VDD  vdd  0 {vsupply}
 VDDT vddt 0 {vsupply}
 
 * artificial ground, the channel's own block
-XVC  vdd 0 vc rawmul_vcgen
+XVC  vdd 0 nw vc rawmul_vcgen
+XWB  vdd 0 vc nw rawmul_wellbias
 
 * bias, and the squarer's two inverters on L as its load, gates at VC
-XBIAS vdd 0 vc nb pb nls rawmul_bias
-XQN1 in vc qn 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XQN2 qn vc 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XQP1 in vc qp vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XQP2 qp vc vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XBIAS vdd 0 nw vc nb pb nls rawmul_bias
+XQN1 in vc qn1 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XQN2 qn1 vc qn2 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XQN3 qn2 vc qn3 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XQN4 qn3 vc 0 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XQP1 in vc qp nw sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XQP2 qp vc vdd nw sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
 CDAC in 0 20f
 
 * device under test, loop broken between OUT and FB
-XTIA vddt 0 in out fb nls rawmul_tia
+XTIA vddt 0 nw in out fb nls rawmul_tia
 VLB  fb out dc 0 ac 0
 ILB  0 fb dc 0 ac 0
 IIN  0 in dc 0 ac 0

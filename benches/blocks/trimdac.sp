@@ -12,6 +12,7 @@ trimdac block bench
 
 .include spice/rawmul_trimdac.spice
 .include spice/rawmul_vcgen.spice
+.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
 * ----------------------------------------------------------------------
@@ -20,10 +21,11 @@ trimdac block bench
 VDD VDD 0 {supply}
 
 * VC from the channel's own block, buffered so the DAC does not load it
-XVC   VDD 0  VC rawmul_vcgen
+XVC   VDD 0  NW VC rawmul_vcgen
+XWB   VDD 0  VC NW rawmul_wellbias
 EVC   VCB 0  VC 0 1
 
-* NB reference, 2 uA at tt into a copy of the rawmul_bias diode
+* NB, 2 uA at tt into a copy of the rawmul_bias diode, biases the reference servos
 XRNB VDD NBR 0 sky130_fd_pr__res_high_po_0p35 l=561
 VNB  NBR NB  0
 XMNB NB  NB  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,7 +41,7 @@ VT3 T3 0 0
 VT4 T4 0 0
 VT5 T5 0 0
 
-XDAC VDD 0 L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
+XDAC VDD 0 NW VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
 
 .control
 set num_threads=1
@@ -68,6 +70,9 @@ setplot const
 let vsupply = {$oplot}.v(VDD)
 let vc_v    = {$oplot}.v(VC)
 let inb_ua  = {$oplot}.i(VNB) / 1e-6
+let dv_mv   = ({$oplot}.v(xdac.xref.vp) - {$oplot}.v(xdac.xref.vm)) / 2e-3
+let m_err_mv = ({$oplot}.v(xdac.xref.m) - {$oplot}.v(VC)) / 1e-3
+let ref_ua  = 21 * abs(@m.xdac.xref.xms1.msky130_fd_pr__pfet_01v8[id]) / 1e-6
 destroy {$oplot}
 
 let run = 0
@@ -160,6 +165,9 @@ while run <= samples
     let cm32_ua = cm[32] / 1e-6
     echo "vc_v = $&vc_v"
     echo "inb_ua = $&inb_ua"
+    echo "dv_mv = $&dv_mv"
+    echo "m_err_mv = $&m_err_mv"
+    echo "ref_ua = $&ref_ua"
     echo "span_ua = $&span_ua"
     echo "lsb_ua = $&lsb_ua"
     echo "dnl_lsb = $&dnl_w"
