@@ -35,7 +35,9 @@ test: unit gds signoff pending
 
 # block benches at the three corners, recorded in doc/blocks.md
 blocks:
-	$(PYTHON) benches/blocks/run.py --crossings $(CORNERS) > doc/blocks.md
+	@mkdir -p build
+	$(PYTHON) benches/blocks/run.py --crossings $(CORNERS) > build/blocks.md
+	mv build/blocks.md doc/blocks.md
 
 # drawn core, written under build/ only
 gds:

@@ -117,9 +117,10 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - A trim DAC on the followers' replica current spans ±11 % of full scale at ss cold
        and ±130 % at ff hot
      - blocks trim at the corners
-     - the DAC mirrors the resistor-defined NB instead, which holds the span at 83 % (trim, tt)
-       and 85 % (trim, ss_cold). At ff hot the full-scale current halves while NB does not,
-       so the span is 193 % (trim, ff_hot). That corner is open and listed
+     - a resistor-defined NB held the span at 83 % at tt and 85 % at ss cold, but 193 % at
+       ff hot, where the full-scale current halves. The unit now follows a replica of the
+       squarer's full-scale current: the span is 98.1, 85.0 and 122.2 % at tt, ss cold and
+       ff hot (trim, each corner, nominal)
      - project row trim_span at three corners (at least 80 %, one step at most 2 %)
    * - 16
      - An inverted multiplier passes the quadrant row with a negative full scale

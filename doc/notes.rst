@@ -250,7 +250,23 @@ nonlinearity of 0.32 % at tt, 11.1 % at ss cold and 0.40 % at ff hot with NW at 
 37, 22 and 60 mV above VC at tt, ss cold and ff hot (scratch), which puts up to 0.85 mA of
 common-mode current into the TIAs, so the load stays a copy of the unit finger.
 
-20. DC nonlinearity
+20. Trim span at ff hot
+=======================
+
+The DAC's unit current came from the resistor-defined NB, while full scale follows the
+squarer's transistors and falls from about 160 mV at tt to 68 mV at ff hot, so the span was
+193 % of full scale at ff hot (trim, ff_hot, first channel). The unit now comes from a replica
+of the squarer's full-scale current: two four-finger unit NMOS pairs with their gates at
+VC + dV and VC - dV against an eight-finger unit PMOS pair at VC, with the replica's node
+held at VC by a servo whose sources feed the DAC's mirrors. dV is a fixed share of VDD - VC,
+about 90 mV at every corner (block trimdac). The servos' tails run from NB, because tails that
+followed the corner oscillated near 30 MHz (scratch transients of the reference). The span is
+98.1, 85.0 and 122.2 % at tt, ss cold and ff hot (trim, each corner, nominal). Over 20
+mismatch samples at tt the span ranges from 52.9 to 133.5 %, the worst trimmed offset is
+0.81 % and the untrimmed sigma 7.23 % of full scale (trim, tt, 20 samples). Power at tt rose
+to 11.72 mW (power, tt), under the limit but over the plan's 11.5 mW.
+
+21. DC nonlinearity
 ===================
 
 The limit is 3 % at every corner. The three attempts below were made at tt.
@@ -272,8 +288,30 @@ The limit is 3 % at every corner. The three attempts below were made at tt.
      - 4.53 % (dcsweep, tt)
 
 After the follower and trim DAC changes of notes 8 and 9, the whole signoff run of CI gives
-4.56 % at tt, 8.45 % at ss cold and 3.61 % at ff hot (dcsweep). No attempt has been made yet
-at ss cold or ff hot.
+4.56 % at tt, 8.45 % at ss cold and 3.61 % at ff hot (dcsweep).
+
+The three attempts below were made at ss cold, on the extracted core, after the squarer,
+level-shift and trim changes of notes 13, 14 and 20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - well loop at its first floor, NW 0.356 V below VDD
+     - 13.23 % (dcsweep, ss_cold)
+   * - 2
+     - NW held 0.12 V below VDD, three vX curves of the dcsweep deck
+     - 8.68 % against 5.72 % with NW at VDD in the same three curves (scratch, ss_cold)
+   * - 3
+     - floor three times lower, so NW stays at VDD
+     - 8.10 % (dcsweep, ss_cold)
+
+No attempt has been made at ff hot. The project row core_nonlinearity (the drawn core alone,
+at most 1.7 %) has one attempt, the compressive adder load of note 19, which was not kept.
+THD at ss cold follows the DC nonlinearity there and has no attempt of its own.
 
 The error is a symmetric cubic compression in vY: the slope at ±80 mV is 4 % below the
 slope at zero, for every vX (dcsweep, tt). Node by node, at vX = 80 mV, the input amplifier

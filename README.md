@@ -10,23 +10,36 @@ section III.B). The channel runs from 1.71 to 1.89 V over −20 to 105 C with nf
 pfet_01v8, res_high_po and cap_mim_m3_1 only.
 
 ```
- X ─50Ω─►[inamp −1]──xn──►[polinv −1]──xp──┐   ┌──────── rawmul_core ─────────────────┐
+ X ─50Ω─►[inamp −1]──xn──►[polinv −1]──xp──┐   ┌──────── rawmul_core (drawn) ─────────┐
  Y ─50Ω─►[inamp −1|−2]─yn─►[polinv −1]─yp──┼──►│ adders  v1p = −(xn + yn)/2 ...       │
              ▲ RANGE                        │   │ squarer, four split-gate inverters   │
- vcgen ─► VC pin                            │   └──────────┬───────────────┬──────────┘
- bias  ─► PB, NLS, NB                       │        L     │               │  R
- T5..T0 ─►[trimdac, NB]── (2·code − 63) steps into L, R ───┤               │
+ vcgen    ─► VC pin                         │   └──────────┬───────────────┬──────────┘
+ wellbias ─► NW, n-well of the inverters    │        L     │               │  R
+ bias     ─► PB, NLS, NB                    │              │               │
+ T5..T0 ─►[trimdac, squarer replica]── (2·code − 63) steps into L, R       │
                                         [tia, Rf 2.2 kΩ, level shift]  [tia]
                                         └─►[outbuf]─► OUTN             └─►[outbuf]─► OUTP
 ```
 
 Every inverter is built of the same finger (2/0.15 N and 8/0.15 P, each a series pair, at
 least four fingers a device), so each stage is biased at the replica's trip point VC. The
-input amplifiers and phase inverters run at unity gain with a load that is a copy of their
-input, and the adders at −1/2 on each input, so that their square terms cancel. The trim DAC
-runs from the resistor-defined NB line of the bias block rather than the followers' PB, so
-that its span does not follow the replica current. Each TIA brings its feedback node out as
-FB, which rawmul ties to OUT, so that the loop bench can open the loop there.
+squarer's NMOS are stacks of four 4/0.15 devices, the unit's β at four times its gate area,
+to cut their flicker noise. The input amplifiers and phase inverters run at unity gain with a
+load that is a copy of their input, and the adders at −1/2 on each input. The n-wells of all
+these PMOS are on NW, which rawmul_wellbias holds at VDD while a PMOS replica carries more
+than a resistor-defined floor. The floor is set so that the loop stays off over the
+specification's range (design note 12). The trim DAC's unit current follows a replica of the
+squarer's full-scale current, so the trim span holds at every corner. Each TIA brings its
+feedback node out as FB, which rawmul ties to OUT, so that the loop bench can open the loop
+there.
+
+rawmul_core is drawn by layout/rawmul_core.py in one common-centroid array of two rows: each
+adder in two halves and the squarer's four inverters, the lower row the upper turned by 180
+degrees, with dummies at every row end, one n-well on NW and a substrate ring to VSS
+(117.05 × 84.93 µm). The channel's benches simulate it extracted, capacitance only. The
+picture, doc/rawmul_core.png, is made by
+`klayout -zz -r layout/plot_core.py -rd gds=build/gds/rawmul_core.gds -rd png=doc/rawmul_core.png`
+after `make gds`.
 
 ## 1. Results
 
@@ -66,11 +79,14 @@ rows are in doc/notes.rst, and the design review table in doc/design_review.rst.
 
 ## 2. Use
 
+The commands below cover the project's work.
+
 | Command | What it does |
 |---|---|
-| `make` | the main job: `signoff run` on every configuration in signoff/ |
-| `make test` | installs the Python packages, runs the unit tests, then the main job, then prints signoff/pending |
-| `make blocks` | block benches at tt, ss_cold and ff_hot, recorded in doc/blocks.md |
+| `make` | draws the core (`make gds`), then runs `signoff run` on every configuration in signoff/ |
+| `make test` | installs the Python packages, runs the unit tests, draws the core, runs every configuration, then prints signoff/pending |
+| `make gds` | runs layout/rawmul_core.py, which writes build/gds/rawmul_core.gds |
+| `make blocks` | block benches at tt, ss_cold and ff_hot and the short ones at four crossings, recorded in doc/blocks.md (about an hour on 8 cores) |
 
 `.ci/run` calls `make test`.
 
@@ -78,16 +94,20 @@ rows are in doc/notes.rst, and the design review table in doc/design_review.rst.
 
 `signoff` is the project's sign-off and a required tool; its last line is the verdict, and only
 SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on the pending list).
-ngspice 45, Python 3 with NumPy and pytest (installed by `make test` from requirements.txt) and
-the SKY130 kit under PDK_ROOT are needed too.
+ngspice 45, Magic, Netgen, KLayout with its Python module klayout.db (in $PYTHON_EXE), Python 3
+with NumPy and pytest (installed by `make test` from requirements.txt) and the SKY130 kit under
+PDK_ROOT are needed too.
 
 ## 4. Files
+
+The tree is laid out as below.
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and rawmul.spice, the channel |
-| benches/ | the channel's ngspice decks, their fixture, and measure.py, which computes each figure |
+| layout/ | rawmul_core.py, the core's klayout.db script, and plot_core.py, its picture |
+| benches/ | the channel's ngspice decks, the core's deck, their fixture, and measure.py, which computes each figure |
 | benches/blocks/ | block benches and run.py, their corner runner |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (rawmul.toml, kind models, and rawmul_core.toml, kind analog), the locked limits and the pending list |
 | tests/ | tests of the measurement code, their cases and the planted faults |
-| doc/ | the design review table, design notes and the block record |
+| doc/ | the design review table, design notes, the block record and the core's picture |
