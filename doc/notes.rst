@@ -309,7 +309,8 @@ level-shift and trim changes of notes 13, 14 and 20.
      - floor three times lower, so NW stays at VDD
      - 8.10 % (dcsweep, ss_cold)
 
-No attempt has been made at ff hot. The project row core_nonlinearity (the drawn core alone,
+The whole signoff run of CI at commit 632c115 gives 4.53 % at tt, 8.10 % at ss cold and
+1.86 % at ff hot (dcsweep, extracted core), so the row is now met at ff hot. The project row core_nonlinearity (the drawn core alone,
 at most 1.7 %) has one attempt, the compressive adder load of note 19, which was not kept.
 THD at ss cold follows the DC nonlinearity there and has no attempt of its own.
 

@@ -32,14 +32,15 @@ CROSSINGS = {
 CORNERS.update(CROSSINGS)
 SHORT = ["tia", "outbuf", "bias", "frontend", "wellbias"]
 
-BENCHES = ["frontend", "tia", "outbuf", "bias", "trimdac", "noise", "linearity", "wellbias"]
+BENCHES = ["frontend", "tia", "outbuf", "bias", "trimdac", "noise", "linearity",
+           "linearity_channel", "wellbias"]
 LIB_LINE = re.compile(r"^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", re.M)
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.M)
 SUPPLY_LINE = re.compile(r"^\.param\s+(vsupply|supply|vdd)\s*=\s*\S+\s*$", re.M)
 # benches whose data files are measured here, as figure: file
 SWEEPS = {
-    "linearity": {"squarer_pct": "squarer.txt", "core_pct": "core.txt",
-                  "backend_pct": "backend.txt", "channel_pct": "channel.txt"},
+    "linearity": {"squarer_pct": "squarer.txt", "core_pct": "core.txt"},
+    "linearity_channel": {"backend_pct": "backend.txt", "channel_pct": "channel.txt"},
 }
 # output noise groups of the noise bench, squarer devices by polarity
 SQUARER = "onoise_total.m.xdut.xcore.xsq.xm"
@@ -109,7 +110,7 @@ def run(bench, corner):
         out.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
                   f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=3600)
+                          timeout=7200)
     with open(os.path.join(folder, "run.log"), "w") as log:
         log.write(done.stdout + done.stderr)
     figures = {}
@@ -129,7 +130,7 @@ def run(bench, corner):
         figures = noise_shares(figures)
     if bench == "linearity":
         figures["adders_share_pct"] = figures["core_pct"] - figures["squarer_pct"]
-        figures["backend_share_pct"] = figures["backend_pct"] - figures["core_pct"]
+    if bench == "linearity_channel":
         figures["frontend_share_pct"] = figures["channel_pct"] - figures["backend_pct"]
     return figures
 
@@ -154,14 +155,26 @@ def table(bench, corners, results):
 
 def main(argv):
     crossings = "--crossings" in argv
-    corners = [name for name in argv if name != "--crossings"] or [
+    argv = [name for name in argv if name != "--crossings"]
+    benches = BENCHES
+    if "--benches" in argv:
+        place = argv.index("--benches")
+        if place + 1 >= len(argv):
+            raise SystemExit("--benches needs a comma-separated list")
+        benches = argv[place + 1].split(",")
+        argv = argv[:place] + argv[place + 2:]
+        for bench in benches:
+            if bench not in BENCHES:
+                raise SystemExit(f"unknown bench {bench}")
+    corners = argv or [
         name for name in CORNERS if name not in CROSSINGS]
     for corner in corners:
         if corner not in CORNERS:
             raise SystemExit(f"unknown corner {corner}")
-    jobs = [(bench, corner) for bench in BENCHES for corner in corners]
+    jobs = [(bench, corner) for bench in benches for corner in corners]
+    short = [bench for bench in SHORT if bench in benches]
     if crossings:
-        jobs += [(bench, corner) for bench in SHORT for corner in CROSSINGS]
+        jobs += [(bench, corner) for bench in short for corner in CROSSINGS]
     with ThreadPoolExecutor(max_workers=4) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
@@ -170,7 +183,10 @@ def main(argv):
     print()
     print("Written by benches/blocks/run.py (make blocks) from the block benches, on the schematic.")
     print("Each table gives one bench's printed figures at the corners it was run at.")
-    for bench in BENCHES:
+    left = [bench for bench in BENCHES if bench not in benches]
+    if left:
+        print(f"These benches were not run for this record: {', '.join(left)}.")
+    for bench in benches:
         table(bench, corners, results)
     if crossings:
         print()
@@ -181,7 +197,7 @@ def main(argv):
         for name, (process, supply, temp, res, *_rest) in CROSSINGS.items():
             print(f"{name} is {process} at {supply:.2f} V and {temp} C with {res} resistors "
                   f"and capacitors.")
-        for bench in SHORT:
+        for bench in short:
             table(bench, list(CROSSINGS), results)
 
 

@@ -43,39 +43,58 @@ after `make gds`.
 
 ## 1. Results
 
-The table below gives the first transistor-level channel's figures at the three sign-off
-corners. All come from the whole `signoff run signoff/rawmul.toml` that `.ci/run` makes,
-on the schematic (no layout exists yet), in the standard range and at trim code 32 unless
-the row says otherwise. The same figures are printed by
-`signoff sim signoff/rawmul.toml BENCH --corner CORNER`.
+The table below gives the channel's figures at the three sign-off corners, in the standard
+range and at trim code 32 unless the row says otherwise. The extracted figures come from the
+whole `signoff run signoff/rawmul.toml` that `.ci/run` makes at commit 632c115, with
+rawmul_core drawn and extracted (capacitance only) and every other block on the schematic.
+The schematic figures of the rows that the specification sets on the extracted core come
+from `signoff sim signoff/rawmul.toml BENCH --corner CORNER --schematic` at the same commit.
+The schematic dc_nonlinearity would come from the whole-channel netlist of the
+linearity_channel block bench, which timed out on a loaded machine and was not run again.
+No figure comes from the model, which is not built.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt, quadrant error | at most 10 % | 0.060 % | | | quadrants | met |
-| function, quadrant error | at most 10 % | 0.060 % | 3.42 % | 2.90 % | quadrants | met |
-| dc_nonlinearity | at most 3 % | 4.56 % | 8.45 % | 3.61 % | dcsweep | missed |
-| thd | at most 1 % | 0.54 % | 1.04 % | 0.46 % | thd | missed at ss_cold |
-| bandwidth | at least 100 MHz | 591 MHz | 197 MHz | 756 MHz | ac | met |
-| range_ratio | 1.92 to 2.08 | 1.988 | 1.885 | 1.966 | range | missed at ss_cold |
-| offset_trimmed, worst of 20 samples | at most 1 % | 0.63 % | | | trim | met |
-| offset_untrimmed, sigma of 20 samples | reported | 10.97 % | | | trim | reported |
-| snr | at least 50 dB | 50.6 dB | | | noise | met |
-| power | at most 12 mW | 10.91 mW | | | power | met |
-| stability, phase margin | at least 60 deg | 61.0 deg | 64.7 deg | 77.2 deg | loop | met |
-| startup | at most 1000 ns | 520 ns | 611 ns | 425 ns | startup | met |
-| trim_span, project row | 80 to 126 % | 83.1 % | 84.6 % | 192.6 % | trim | missed at ff_hot |
+| function_tt, quadrant error | at most 10 % | 0.37 % | | | quadrants, extracted | met |
+| function, quadrant error | at most 10 % | 0.37 % | 2.33 % | 1.44 % | quadrants, extracted | met |
+| dc_nonlinearity | at most 3 % | 4.53 % | 8.10 % | 1.86 % | dcsweep, extracted | missed |
+| dc_nonlinearity | at most 3 % | not run | not run | not run | block linearity_channel, schematic | timed out in `make blocks` |
+| thd | at most 1 % | 0.528 % | 1.141 % | 0.241 % | thd, extracted | missed at ss_cold |
+| thd | at most 1 % | 0.526 % | 1.042 % | 0.375 % | thd, schematic | missed at ss_cold |
+| bandwidth | at least 100 MHz | 515 MHz | 160 MHz | 674 MHz | ac, extracted | met |
+| bandwidth | at least 100 MHz | 588 MHz | 197 MHz | 732 MHz | ac, schematic | met |
+| range_ratio | 1.92 to 2.08 | 2.057 | 1.940 | 2.037 | range, extracted | met |
+| offset_trimmed, worst of 20 samples | at most 1 % | 0.81 % | | | trim, extracted | met |
+| offset_untrimmed, sigma of 20 samples | reported | 7.23 % | | | trim, extracted | reported |
+| snr, worst of four points | at least 50 dB | 51.69 dB | | | noise, extracted | met |
+| power | at most 12 mW | 11.72 mW | | | power, extracted | met |
+| stability, phase margin | at least 60 deg | 62.9 deg | 66.5 deg | 79.1 deg | loop, extracted | met |
+| startup | at most 1000 ns | 104 ns | 136 ns | 751 ns | startup, extracted | met |
+| trim_span, project row | 80 to 126 % | 98.1 % | 85.0 % | 122.2 % | trim, extracted, nominal | met |
+| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 2.46 % | 7.11 % | 0.16 % | core, extracted core alone | missed at tt and ss_cold |
 | model_k | at most 5 % | | | | model | not built |
-| thd_stretch | at most 0.3 % | 0.54 % | | | thd | missed (stretch) |
-| bandwidth_stretch | at least 300 MHz | 591 MHz | | | ac | met (stretch) |
+| thd_stretch | at most 0.3 % | 0.528 % | | | thd, extracted | missed (stretch) |
+| bandwidth_stretch | at least 300 MHz | 515 MHz | | | ac, extracted | met (stretch) |
+
+The trim span covers the untrimmed spread: half the nominal span over 3.5 sigma of the
+untrimmed offset at tt is 1.94 at tt, 1.68 at ss_cold and 2.41 at ff_hot. Mismatch moves the
+span itself (52.9 to 133.5 % over the 20 samples), and the narrowest sample still covers
+3.5 sigma by a ratio of 1.05. Sigma was simulated at tt alone, as the lock sets it.
+rawmul_core is clean in Magic's and the kit's KLayout DRC, matched by netgen LVS (80
+devices) and extracted with 2312 fF of wiring; the layout fault (one squarer NMOS finger
+fewer) fails LVS, and both circuit faults are caught.
 
 Rows still missed, parts not built yet and faults not planted yet are listed in
-signoff/pending, which CI prints. The block benches' record of the square term, level shift,
-TIA loop gain, L and R excursion, Vds margins and poles at each corner is doc/blocks.md, written
-by `make blocks` on the schematic. Three of its figures are open: the TIA loop
-gain is 5.4 at tt and 2.5 at ff_hot against a budget of 20, so the TIA input (L or R) moves
-by up to 43 mV at tt and 93 mV at ss_cold at full-scale current, and the trim DAC's sink
-unit is 5.5 mV short of saturation at ss_cold. Design failures and the attempts at missed
-rows are in doc/notes.rst, and the design review table in doc/design_review.rst.
+signoff/pending, which CI prints. The block benches' record of the linearity budget by stage,
+the output noise by device, the square term, level shift, TIA loop gain, L and R excursion,
+Vds margins, poles and the well bias at each corner, and of the short benches at four
+crossings, is doc/blocks.md, written by `make blocks` on the schematic. Its last run left out
+the trim DAC bench and the channel half of the linearity bench, which had timed out on a
+loaded machine, and it says so. Three of the budgets are open: the TIA loop gain is 5.8 at
+tt, 4.0 at ss_cold and 3.1 at ff_hot against 20, so L and R move by up to 49 mV at tt and
+103 mV at ss_cold at full-scale current (block tia), and the trim DAC's sink unit is 3.8 mV
+short of saturation at ss_cold (block trimdac, run alone at that corner). Design failures and the attempts at missed rows
+are in doc/notes.rst, and the design review table in doc/design_review.rst.
 
 ## 2. Use
 
@@ -86,7 +105,7 @@ The commands below cover the project's work.
 | `make` | draws the core (`make gds`), then runs `signoff run` on every configuration in signoff/ |
 | `make test` | installs the Python packages, runs the unit tests, draws the core, runs every configuration, then prints signoff/pending |
 | `make gds` | runs layout/rawmul_core.py, which writes build/gds/rawmul_core.gds |
-| `make blocks` | block benches at tt, ss_cold and ff_hot and the short ones at four crossings, recorded in doc/blocks.md (about an hour on 8 cores) |
+| `make blocks` | block benches at tt, ss_cold and ff_hot and the short ones at four crossings, recorded in doc/blocks.md (over an hour on 8 cores; `run.py --benches` runs a subset) |
 
 `.ci/run` calls `make test`.
 
