@@ -164,9 +164,11 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        adders, back end and front end already sum to 3.4 % at tt before extraction, and
        the front end's square term stays at 3.1 % at ff hot
      - blocks dc_nonlinearity at tt and ff hot
-     - the linearity-budget block bench splits the error by stage at three corners:
-       squarer 1.41, core 2.46, core to followers 3.13 and channel 4.39 % at tt (block
-       linearity, tt). The TIA loop gain, the strength balance and a lever for the
+     - the linearity-budget block benches split the error by stage at three corners:
+       squarer 1.41 and core 2.46 % at tt (block linearity, tt). A first run of all four
+       netlists in one deck, before the level-shift and trim changes, gave 3.13 % from
+       the core to the followers and 4.39 % for the channel at tt (block linearity, tt,
+       not kept in the record). The TIA loop gain, the strength balance and a lever for the
        squarer's compression are open (design notes 17 to 19), and dc_nonlinearity is listed
      - block bench linearity at three corners; dc_nonlinearity
    * - 22
@@ -183,7 +185,7 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        mV is the worst noise point, about 49.4 dB with unit-finger squarer NMOS
      - blocks snr
      - the noise bench takes the worst of four points; the squarer NMOS is a stack of four
-       4/0.15 devices at the unit's β, and the SNR is 51.76 dB at (+80, +80) (noise, tt).
+       4/0.15 devices at the unit's β, and the SNR is 51.69 dB at (+80, +80) (noise, tt).
        The noise share by device is in the block record (block noise, tt)
      - snr; block bench noise
    * - 24

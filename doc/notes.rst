@@ -198,9 +198,10 @@ With unit fingers the squarer NMOS flicker noise set 60 % of the output noise, a
 noise bench took only (0, 0). The bench now takes the worst of (0, 0), (+80, 0), (0, +80)
 and (+80, +80) mV. Each squarer NMOS is now a stack of four 4/0.15 devices, the unit's β at
 four times its gate area; the stack trips within 1.3 mV of the unit finger at every corner
-(scratch, diode-connected inverter). The SNR is 51.76 dB at (+80, +80), the worst point
-(noise, tt). There the squarer NMOS flicker is 15.4 % of the output noise power, its thermal
-noise 16.6 %, the squarer PMOS 16.1 % and the rest 51.8 % (block noise, tt).
+(scratch, diode-connected inverter). The SNR is 51.69 dB at (+80, +80), the worst point
+(noise, tt, extracted core, whole signoff run of CI). There the squarer NMOS flicker is
+15.3 % of the output noise power, its thermal noise 16.4 %, the squarer PMOS 15.9 % and the
+rest 52.4 % (block noise, tt).
 
 15. Schematic fingers and the kit's corner shift
 ================================================
@@ -310,7 +311,9 @@ level-shift and trim changes of notes 13, 14 and 20.
      - 8.10 % (dcsweep, ss_cold)
 
 The whole signoff run of CI at commit 632c115 gives 4.53 % at tt, 8.10 % at ss cold and
-1.86 % at ff hot (dcsweep, extracted core), so the row is now met at ff hot. The project row core_nonlinearity (the drawn core alone,
+1.86 % at ff hot (dcsweep, extracted core), so the row is now met at ff hot.
+
+The project row core_nonlinearity (the drawn core alone,
 at most 1.7 %) has one attempt, the compressive adder load of note 19, which was not kept.
 THD at ss cold follows the DC nonlinearity there and has no attempt of its own.
 
