@@ -3,6 +3,7 @@
 # run.py    Block benches at the sign-off corners, as a record
 # ------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import subprocess
@@ -154,20 +155,17 @@ def table(bench, corners, results):
 
 
 def main(argv):
-    crossings = "--crossings" in argv
-    argv = [name for name in argv if name != "--crossings"]
-    benches = BENCHES
-    if "--benches" in argv:
-        place = argv.index("--benches")
-        if place + 1 >= len(argv):
-            raise SystemExit("--benches needs a comma-separated list")
-        benches = argv[place + 1].split(",")
-        argv = argv[:place] + argv[place + 2:]
-        for bench in benches:
-            if bench not in BENCHES:
-                raise SystemExit(f"unknown bench {bench}")
-    corners = argv or [
-        name for name in CORNERS if name not in CROSSINGS]
+    parser = argparse.ArgumentParser(description="Run block benches and print their record.")
+    parser.add_argument("corners", nargs="*", help="corners (default: the three sign-off ones)")
+    parser.add_argument("--crossings", action="store_true", help="also the short benches at the crossings")
+    parser.add_argument("--benches", help="comma-separated subset of the benches")
+    args = parser.parse_args(argv)
+    crossings = args.crossings
+    benches = args.benches.split(",") if args.benches else BENCHES
+    for bench in benches:
+        if bench not in BENCHES:
+            raise SystemExit(f"unknown bench {bench}")
+    corners = args.corners or [name for name in CORNERS if name not in CROSSINGS]
     for corner in corners:
         if corner not in CORNERS:
             raise SystemExit(f"unknown corner {corner}")
