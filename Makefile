@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all signoff test deps unit pending blocks gds clean
+.PHONY: all signoff test deps unit pending blocks gds model-tb records plots clean
 
 all: gds signoff
 
@@ -31,7 +31,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: unit gds signoff pending
+test: unit model-tb gds signoff pending
 
 # block benches at the three corners, recorded in doc/blocks.md
 blocks:
@@ -43,6 +43,31 @@ blocks:
 gds:
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/rawmul_core.py build/gds/rawmul_core.gds
+
+# real-number model testbench, with -Prawmul_model_tb.NAME=VALUE overrides in MODEL_TB_PARAMS
+model-tb:
+	@mkdir -p build/model_tb
+	iverilog -g2012 $(MODEL_TB_PARAMS) -o build/model_tb/rawmul_model_tb.vvp \
+	  model/rawmul_model.sv model/rawmul_model_tb.sv
+	vvp -n build/model_tb/rawmul_model_tb.vvp
+
+# model records at each corner: linearity surface and trim curve, from
+# parameters fitted again by the model bench
+records: gds
+	@set -e; for corner in $(CORNERS); do \
+	  signoff sim signoff/rawmul.toml model --corner $$corner; \
+	  $(PYTHON) benches/model.py records \
+	    build/signoff/rawmul.sim.model/spec/model/$$corner/model_params.txt build/model/$$corner; \
+	done
+
+# datasheet plots from the last whole sign-off run, the model records and
+# the step bench on the schematic
+plots: deps records
+	$(PYTHON) benches/blocks/run.py --benches step $(CORNERS) > build/step.md
+	$(PYTHON) benches/plots.py --spec build/signoff/rawmul/spec --blocks build/blocks \
+	  --model build/model --out doc \
+	  --run "signoff run signoff/rawmul.toml at $$(git rev-parse --short HEAD)" \
+	  --model-run "make records at $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

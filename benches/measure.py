@@ -183,7 +183,8 @@ def quadrant_figures(table):
     }
 
 
-def dcsweep_figures(table):
+def dcsweep_errors(table):
+    """vx, vy and the nonlinearity in % of every point, and the least-squares K."""
     vx, vy, vout = table["vx"], table["vy"], table["vout"]
 
     # group rows into vx curves
@@ -196,7 +197,7 @@ def dcsweep_figures(table):
     # slope dV/dvY per curve
     # Second-order one-sided differences at the curve ends keep the
     # +-80 mV points in the figure without the first-order end error.
-    xs, slopes = [], []
+    xs, ys, slopes = [], [], []
     for rows in curves:
         rows = rows[np.argsort(vy[rows], kind="stable")]
         x = float(np.mean(vx[rows]))
@@ -206,7 +207,9 @@ def dcsweep_figures(table):
             raise MeasureError(f"vx = {x:.6g}: repeated vy")
         slopes.append(np.gradient(vout[rows], vy[rows], edge_order=2))
         xs.append(np.full(len(rows), x))
+        ys.append(vy[rows])
     xs = np.concatenate(xs)
+    ys = np.concatenate(ys)
     slopes = np.concatenate(slopes)
 
     # least-squares gain, no intercept
@@ -216,9 +219,14 @@ def dcsweep_figures(table):
     gain = float(np.sum(xs * slopes)) / weight
     if gain == 0:
         raise MeasureError("K is zero")
-    worst = float(np.max(np.abs(slopes - gain * xs)))
+    errors = 100 * (slopes - gain * xs) / (abs(gain) * FULL_SCALE)
+    return xs, ys, errors, gain
+
+
+def dcsweep_figures(table):
+    _, _, errors, gain = dcsweep_errors(table)
     return {
-        "nonlinearity_pct": 100 * worst / (abs(gain) * FULL_SCALE),
+        "nonlinearity_pct": float(np.max(np.abs(errors))),
         "k_per_v":          gain,
     }
 

@@ -35,6 +35,8 @@ SHORT = ["tia", "outbuf", "bias", "frontend", "wellbias"]
 
 BENCHES = ["frontend", "tia", "outbuf", "bias", "trimdac", "noise", "linearity",
            "linearity_channel", "wellbias"]
+# benches run only when --benches names them
+ON_REQUEST = ["step"]
 LIB_LINE = re.compile(r"^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", re.M)
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.M)
 SUPPLY_LINE = re.compile(r"^\.param\s+(vsupply|supply|vdd)\s*=\s*\S+\s*$", re.M)
@@ -163,7 +165,7 @@ def main(argv):
     crossings = args.crossings
     benches = args.benches.split(",") if args.benches else BENCHES
     for bench in benches:
-        if bench not in BENCHES:
+        if bench not in BENCHES + ON_REQUEST:
             raise SystemExit(f"unknown bench {bench}")
     corners = args.corners or [name for name in CORNERS if name not in CROSSINGS]
     for corner in corners:

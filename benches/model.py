@@ -1,0 +1,558 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# model.py    Model parameters from block simulations, and model_k
+# ------------------------------------------------------------------
+# Runs as the model bench of signoff/rawmul.toml, once a corner, in
+# $SIGNOFF_DIR. Every block below rawmul_core and the trim DAC are
+# simulated alone with their next stage as load; K is the product of
+# their gains. The channel is simulated at the same points, with the
+# core as signoff supplies it, and the model is run in Icarus.
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, parse_number, read_table  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "model")
+MODEL = os.path.join(ROOT, "model", "rawmul_model.sv")
+RUNNER = os.path.join(ROOT, "model", "rawmul_model_run.sv")
+TESTBENCH = os.path.join(ROOT, "model", "rawmul_model_tb.sv")
+CHANNEL = os.path.join(ROOT, "spice", "rawmul.spice")
+
+FULL_SCALE   = 0.08      # V, input at full scale
+AC_REFERENCE = 1e6       # Hz, gain reference of the composed response
+TRIM_CODES   = (0, 1, 2, 4, 8, 16, 32, 63)
+TRIM_CENTER  = 32
+SIM_LIMIT    = 3600      # s, one ngspice run
+
+# input points in units of full scale: origin, four quadrants, one axis each
+POINTS = [(0, 0), (1, 1), (1, -1), (-1, 1), (-1, -1), (1, 0), (0, 1)]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIELD = re.compile(r"@(\w+)@")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\.include\s+(benches/\S+)\s*$", re.M | re.I)
+
+
+# ------------------------------------------------------------------
+# Fitting
+# ------------------------------------------------------------------
+
+def secant(high, low, step):
+    """Gain over a symmetric step: (out(+step) - out(-step)) / 2 step."""
+    if not step > 0:
+        raise MeasureError(f"step {step} is not positive")
+    return (high - low) / (2.0 * step)
+
+
+def by_point(xs, ys, values, scale=FULL_SCALE):
+    """Map (sx, sy) in units of full scale to the value measured there."""
+    table = {}
+    for x, y, value in zip(xs, ys, values):
+        key = (round(x / scale), round(y / scale))
+        if abs(x - key[0] * scale) > 1e-6 or abs(y - key[1] * scale) > 1e-6:
+            raise MeasureError(f"point ({x}, {y}) is not on the full-scale grid")
+        if key in table:
+            raise MeasureError(f"point {key} is given twice")
+        table[key] = value
+    return table
+
+
+def need(table, keys, what):
+    missing = [key for key in keys if key not in table]
+    if missing:
+        raise MeasureError(f"{what}: no value at {missing}")
+
+
+def cross(table):
+    """Four-quadrant difference v(++) - v(+-) - v(-+) + v(--)."""
+    need(table, [(1, 1), (1, -1), (-1, 1), (-1, -1)], "cross difference")
+    return table[(1, 1)] - table[(1, -1)] - table[(-1, 1)] + table[(-1, -1)]
+
+
+def cross_k(table, scale=FULL_SCALE):
+    """Product gain from the four quadrant points, in units per V^2."""
+    return cross(table) / (4.0 * scale * scale)
+
+
+def adder_gains(table, amplitude):
+    """Gains of inputs A and B from the outputs at (+-a, +-a)."""
+    need(table, [(1, 1), (1, -1), (-1, 1), (-1, -1)], "adder")
+    if not amplitude > 0:
+        raise MeasureError(f"adder amplitude {amplitude} is not positive")
+    pp, pm, mp, mm = (table[key] for key in [(1, 1), (1, -1), (-1, 1), (-1, -1)])
+    gain_a = (pp + pm - mp - mm) / (4.0 * amplitude)
+    gain_b = (pp - pm + mp - mm) / (4.0 * amplitude)
+    return gain_a, gain_b
+
+
+def front_end(vx, vy, gain_in, gain_pol):
+    """xn, xp, yn, yp about VC for inputs vx and vy, standard range."""
+    xn = gain_in * vx
+    yn = gain_in * vy
+    return xn, gain_pol * xn, yn, gain_pol * yn
+
+
+def adder_drive(vx, vy, gain_in, gain_pol, gain_a, gain_b):
+    """v1p, v1n, v2p, v2n about VC, each adder as gain_a A + gain_b B."""
+    xn, xp, yn, yp = front_end(vx, vy, gain_in, gain_pol)
+    return (gain_a * xn + gain_b * yn, gain_a * xp + gain_b * yp,
+            gain_a * xn + gain_b * yp, gain_a * xp + gain_b * yn)
+
+
+def square_sum(drive):
+    """v1p^2 + v1n^2 - v2p^2 - v2n^2, to which the squarer responds."""
+    v1p, v1n, v2p, v2n = drive
+    return v1p * v1p + v1n * v1n - v2p * v2p - v2n * v2n
+
+
+def squarer_gain(current, square):
+    """A/V^2 from the cross differences of current and square sum."""
+    denominator = cross(square)
+    if denominator == 0:
+        raise MeasureError("square sum has no cross difference")
+    return cross(current) / denominator
+
+
+def compose_k(gain_in, gain_pol, gain_a, gain_b, squarer, transimpedance, follower):
+    """K of OUTP - OUTN per vx vy, the product of the block gains."""
+    span = gain_in * (gain_pol - 1.0)
+    return 2.0 * gain_a * gain_b * span * span * squarer * transimpedance * follower
+
+
+def bandwidth(freq, responses, reference=AC_REFERENCE):
+    """-3 dB point of the product of complex responses, from its value at reference."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    if not freq[0] <= reference <= freq[-1]:
+        raise MeasureError(f"reference {reference} Hz is outside the sweep")
+    product = np.ones(freq.size, dtype=complex)
+    for response in responses:
+        response = np.asarray(response, dtype=complex)
+        if response.shape != freq.shape:
+            raise MeasureError("a response does not match the frequencies")
+        product = product * response
+    magnitude = np.abs(product)
+    start = int(np.searchsorted(freq, reference))
+    level = np.interp(math.log(reference), np.log(freq), magnitude) / math.sqrt(2.0)
+    if not level > 0:
+        raise MeasureError("response is zero at the reference")
+    for index in range(start, freq.size):
+        if magnitude[index] < level:
+            if index == 0:
+                raise MeasureError("response starts below -3 dB")
+            f0, f1 = math.log(freq[index - 1]), math.log(freq[index])
+            m0, m1 = magnitude[index - 1], magnitude[index]
+            return math.exp(f0 + (f1 - f0) * (m0 - level) / (m0 - m1))
+    raise MeasureError("no -3 dB point within the sweep")
+
+
+def trim_weights(codes, currents):
+    """DAC current at code 0 and the step of each bit, from one-bit codes."""
+    table = {}
+    for code, current in zip(codes, currents):
+        key = int(round(code))
+        if abs(code - key) > 1e-6 or key in table:
+            raise MeasureError(f"trim code {code} is not a single integer code")
+        table[key] = current
+    need(table, [0, 1, 2, 4, 8, 16, 32], "trim DAC")
+    zero = table[0]
+    return zero, [table[1 << bit] - zero for bit in range(6)]
+
+
+def k_error_pct(model_k, channel_k):
+    if channel_k == 0 or not math.isfinite(channel_k) or not math.isfinite(model_k):
+        raise MeasureError(f"channel K {channel_k} or model K {model_k} is not usable")
+    return 100.0 * abs(model_k - channel_k) / abs(channel_k)
+
+
+def fit(blocks):
+    """Model parameters from the block results.
+
+    blocks holds inamp_gain, inamp_gain_high, polinv_gain, adder (table by
+    sign), adder_amplitude, squarer (current by point), tia_transimpedance,
+    outbuf_gain, trim_codes, trim_currents, freq and responses.
+    """
+    gain_in = blocks["inamp_gain"]
+    gain_pol = blocks["polinv_gain"]
+    gain_a, gain_b = adder_gains(blocks["adder"], blocks["adder_amplitude"])
+    square = {}
+    for sx, sy in POINTS:
+        drive = adder_drive(sx * FULL_SCALE, sy * FULL_SCALE, gain_in, gain_pol, gain_a, gain_b)
+        square[(sx, sy)] = square_sum(drive)
+    current = blocks["squarer"]
+    need(current, POINTS, "squarer")
+    squarer = squarer_gain(current, square)
+    transimpedance = blocks["tia_transimpedance"]
+    follower = blocks["outbuf_gain"]
+    scale = transimpedance * follower
+    trim_zero, trim_bits = trim_weights(blocks["trim_codes"], blocks["trim_currents"])
+    if gain_in == 0:
+        raise MeasureError("input amplifier gain is zero")
+    return {
+        "K": compose_k(gain_in, gain_pol, gain_a, gain_b, squarer, transimpedance, follower),
+        "QX": scale * (current[(1, 0)] - current[(0, 0)]) / FULL_SCALE ** 2,
+        "QY": scale * (current[(0, 1)] - current[(0, 0)]) / FULL_SCALE ** 2,
+        "OFFSET": scale * current[(0, 0)],
+        "TRIM_ZERO": scale * trim_zero,
+        **{f"TRIM_BIT{bit}": scale * step for bit, step in enumerate(trim_bits)},
+        "RANGE_RATIO": blocks["inamp_gain_high"] / gain_in,
+        "BW_HZ": bandwidth(blocks["freq"], blocks["responses"]),
+    }, {
+        "inamp_gain": gain_in, "polinv_gain": gain_pol, "adder_gain_a": gain_a,
+        "adder_gain_b": gain_b, "squarer_gain": squarer,
+        "tia_transimpedance": transimpedance, "outbuf_gain": follower,
+    }
+
+
+# ------------------------------------------------------------------
+# Decks and runs
+# ------------------------------------------------------------------
+
+def fill(template, fields):
+    """Replace every @name@ of a deck; an unknown or unused name fails."""
+    used = set(FIELD.findall(template))
+    missing = used - set(fields)
+    if missing:
+        raise MeasureError(f"deck fields without a value: {sorted(missing)}")
+    extra = set(fields) - used
+    if extra:
+        raise MeasureError(f"values for no deck field: {sorted(extra)}")
+    return FIELD.sub(lambda match: str(fields[match.group(1)]), template)
+
+
+def values(items):
+    """A compose list; ngspice reads "a -b" as a difference, so negatives are bracketed."""
+    return " ".join(f"({value:.9g})" if value < 0 else f"{value:.9g}" for value in items)
+
+
+def deck_text(name, fields, header, netlist, before=""):
+    """A runnable deck: title, header, netlist, then the bench body."""
+    path = os.path.join(DECKS, name + ".sp")
+    with open(path, encoding="utf-8") as handle:
+        title, _, body = handle.read().partition("\n")
+    body = INCLUDE.sub(lambda match: ".include " + os.path.join(ROOT, match.group(1)), body)
+    return "\n".join([title, f".include {header}", f".include {netlist}", before,
+                      fill(body, fields)])
+
+
+def channel_subckt(path=CHANNEL):
+    """The rawmul subcircuit alone; signoff supplies the blocks it includes."""
+    with open(path, encoding="utf-8") as handle:
+        lines = handle.read().splitlines()
+    kept = [line for line in lines if not line.lower().startswith(".include")]
+    text = "\n".join(kept)
+    if ".subckt rawmul " not in text:
+        raise MeasureError(f"{path}: no rawmul subcircuit")
+    return text
+
+
+def figures(text):
+    """name = number lines of a run's output."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = parse_number(match.group(2), match.group(1))
+    return found
+
+
+def start(name, deck, directory):
+    path = os.path.join(directory, name + ".sp")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(deck)
+    log = open(os.path.join(directory, name + ".log"), "w", encoding="utf-8")
+    process = subprocess.Popen(["ngspice", "-b", path], cwd=directory, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return name, process, log
+
+
+def finish(job, directory):
+    name, process, log = job
+    try:
+        code = process.wait(timeout=SIM_LIMIT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise MeasureError(f"{name}: ngspice had not finished after {SIM_LIMIT} s") from None
+    finally:
+        log.close()
+    with open(os.path.join(directory, name + ".log"), encoding="utf-8", errors="replace") as handle:
+        text = handle.read()
+    if code != 0 or re.search(r"^\s*error", text, re.M | re.I):
+        raise MeasureError(f"{name}: ngspice failed (exit {code}), see {name}.log")
+    return text
+
+
+def simulate(name, fields, directory, header, netlist, before=""):
+    return finish(start(name, deck_text(name, fields, header, netlist, before), directory),
+                  directory)
+
+
+def response(directory, name):
+    table = read_table(os.path.join(directory, name + "_ac.txt"), ["frequency", "re", "im"])
+    return table["frequency"], table["re"] + 1j * table["im"]
+
+
+def point_lists(points):
+    return (values(sx * FULL_SCALE for sx, _ in points),
+            values(sy * FULL_SCALE for _, sy in points))
+
+
+def run_blocks(directory, header, netlist, vdd):
+    """Simulate the blocks in signal order and gather what fit() needs."""
+    blocks = {}
+    out = simulate("inamp", {"amp": FULL_SCALE, "half": FULL_SCALE / 2, "vdd": vdd},
+                   directory, header, netlist)
+    found = figures(out)
+    blocks["inamp_gain"] = found["inamp_gain"]
+    blocks["inamp_gain_high"] = found["inamp_gain_high"]
+    swing = abs(blocks["inamp_gain"]) * FULL_SCALE
+
+    found = figures(simulate("polinv", {"amp": swing}, directory, header, netlist))
+    blocks["polinv_gain"] = found["polinv_gain"]
+
+    signs = [(1, 1), (1, -1), (-1, 1), (-1, -1)]
+    simulate("adder", {"ina": values(sa * swing for sa, _ in signs),
+                       "inb": values(sb * swing for _, sb in signs),
+                       "va_ac": blocks["inamp_gain"] * FULL_SCALE},
+             directory, header, netlist)
+    table = read_table(os.path.join(directory, "adder.txt"), ["ina", "inb", "vout"])
+    blocks["adder"] = by_point(table["ina"], table["inb"], table["vout"], swing)
+    blocks["adder_amplitude"] = swing
+    gain_a, gain_b = adder_gains(blocks["adder"], swing)
+
+    # squarer gates at each point, and the AC drive of a unit vY at vX = +80 mV
+    gain_in, gain_pol = blocks["inamp_gain"], blocks["polinv_gain"]
+    drives = [adder_drive(sx * FULL_SCALE, sy * FULL_SCALE, gain_in, gain_pol, gain_a, gain_b)
+              for sx, sy in POINTS]
+    bias = adder_drive(FULL_SCALE, 0.0, gain_in, gain_pol, gain_a, gain_b)
+    unit = [a - b for a, b in zip(adder_drive(FULL_SCALE, 1.0, gain_in, gain_pol, gain_a, gain_b),
+                                  bias)]
+    vx, vy = point_lists(POINTS)
+    fields = {"vx": vx, "vy": vy,
+              **{name: values(drive[index] for drive in drives)
+                 for index, name in enumerate(["d1p", "d1n", "d2p", "d2n"])},
+              **{name + "_ac": f"{bias[index]:.9g}"
+                 for index, name in enumerate(["d1p", "d1n", "d2p", "d2n"])},
+              **{name: f"{unit[index]:.9g}"
+                 for index, name in enumerate(["ac1p", "ac1n", "ac2p", "ac2n"])}}
+    simulate("squarer", fields, directory, header, netlist)
+    table = read_table(os.path.join(directory, "squarer.txt"), ["vx", "vy", "il", "ir", "iout"])
+    blocks["squarer"] = by_point(table["vx"], table["vy"], table["iout"])
+    peak = max(abs(value - table["il"][0]) for value in table["il"])
+
+    found = figures(simulate("tia", {"iamp": f"{peak:.9g}"}, directory, header, netlist))
+    blocks["tia_transimpedance"] = found["tia_transimpedance"]
+    level = found["tia_level"]
+    swing_out = blocks["tia_transimpedance"] * peak
+    found = figures(simulate("outbuf", {"level": f"{level:.9g}",
+                                        "high": f"{level + swing_out:.9g}",
+                                        "low": f"{level - swing_out:.9g}",
+                                        "step": f"{-swing_out:.9g}"},
+                             directory, header, netlist))
+    blocks["outbuf_gain"] = found["outbuf_gain"]
+
+    simulate("trimdac", {"vdd": vdd}, directory, header, netlist)
+    table = read_table(os.path.join(directory, "trimdac.txt"), ["code", "iout"])
+    blocks["trim_codes"] = table["code"]
+    blocks["trim_currents"] = table["iout"]
+
+    responses = []
+    freq = None
+    for name in ["inamp", "polinv", "adder", "squarer", "tia", "outbuf"]:
+        frequency, value = response(directory, name)
+        if freq is None:
+            freq = frequency
+        elif frequency.shape != freq.shape or np.any(np.abs(frequency / freq - 1) > 1e-6):
+            raise MeasureError(f"{name}: response frequencies differ from the others")
+        responses.append(value)
+    blocks["freq"] = freq
+    blocks["responses"] = responses
+    return blocks
+
+
+# ------------------------------------------------------------------
+# Model runs in Icarus
+# ------------------------------------------------------------------
+
+def run_model(parameters, points, directory, name="model"):
+    """vout of the model at (vx, vy, range, code) points, and their faults."""
+    for tool in ["iverilog", "vvp"]:
+        if shutil.which(tool) is None:
+            raise MeasureError(f"{tool} is not on PATH")
+    binary = os.path.join(directory, name + ".vvp")
+    command = ["iverilog", "-g2012", "-o", binary]
+    command += [f"-Prawmul_model_run.{key}={value:.12g}" for key, value in parameters.items()]
+    command += [MODEL, RUNNER]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
+    source = os.path.join(directory, name + "_points.txt")
+    target = os.path.join(directory, name + "_out.txt")
+    with open(source, "w", encoding="utf-8") as handle:
+        for vx, vy, high, code in points:
+            handle.write(f"{vx:.9g} {vy:.9g} {int(high)} {int(code)}\n")
+    result = subprocess.run(["vvp", "-n", binary, f"+points={source}", f"+out={target}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"vvp failed: {result.stdout.strip()} {result.stderr.strip()}")
+    table = read_table(target, ["vx", "vy", "range", "code", "vout", "fault"])
+    if len(table["vout"]) != len(points):
+        raise MeasureError(f"model gave {len(table['vout'])} points for {len(points)}")
+    return table
+
+
+def run_testbench(parameters, directory):
+    """The model's self-checking testbench with this corner's parameters."""
+    binary = os.path.join(directory, "testbench.vvp")
+    command = ["iverilog", "-g2012", "-o", binary]
+    command += [f"-Prawmul_model_tb.{key}={value:.12g}" for key, value in parameters.items()]
+    command += [MODEL, TESTBENCH]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed on the testbench: {result.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
+    with open(os.path.join(directory, "testbench.log"), "w", encoding="utf-8") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "PASS: rawmul_model_tb" not in result.stdout:
+        raise MeasureError("the model testbench failed with the fitted parameters, see testbench.log")
+
+
+def write_parameters(path, parameters, gains):
+    with open(path, "w", encoding="utf-8") as handle:
+        for key, value in list(parameters.items()) + list(gains.items()):
+            handle.write(f"{key} {value:.9g}\n")
+
+
+def read_parameters(path):
+    parameters = {}
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path} line {number}: expected a name and a value")
+        parameters[fields[0]] = parse_number(fields[1], f"{path} line {number}")
+    return parameters
+
+
+# ------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------
+
+def bench():
+    try:
+        directory = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set") from None
+    with open(os.path.join(directory, ".spiceinit"), "w", encoding="utf-8") as handle:
+        handle.write(SPICEINIT)
+
+    # the channel runs beside the block benches
+    vx, vy = point_lists(POINTS)
+    channel = start("channel", deck_text("channel", {"vx": vx, "vy": vy}, header, netlist,
+                                         channel_subckt()), directory)
+    try:
+        blocks = run_blocks(directory, header, netlist, vdd)
+    finally:
+        finish(channel, directory)
+    table = read_table(os.path.join(directory, "channel.txt"), ["vx", "vy", "vout"])
+    channel_points = by_point(table["vx"], table["vy"], table["vout"])
+
+    parameters, gains = fit(blocks)
+    write_parameters(os.path.join(directory, "model_params.txt"), parameters, gains)
+    run_testbench(parameters, directory)
+    points = [(sx * FULL_SCALE, sy * FULL_SCALE, 0, TRIM_CENTER) for sx, sy in POINTS]
+    model = run_model(parameters, points, directory)
+    if np.any(model["fault"] != 0):
+        raise MeasureError("the model flagged a point of the bench")
+    model_points = by_point(model["vx"], model["vy"], model["vout"])
+
+    model_k = cross_k(model_points)
+    channel_k = cross_k(channel_points)
+    print(f"model_k = {model_k:.6g}")
+    print(f"channel_k = {channel_k:.6g}")
+    print(f"k_error_pct = {k_error_pct(model_k, channel_k):.6g}")
+    print(f"model_bw_mhz = {parameters['BW_HZ'] / 1e6:.6g}")
+    print(f"model_range_ratio = {parameters['RANGE_RATIO']:.6g}")
+    print(f"model_offset_mv = {1000 * model_points[(0, 0)]:.6g}")
+    print(f"channel_offset_mv = {1000 * channel_points[(0, 0)]:.6g}")
+
+
+# ------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------
+
+SURFACE_STEPS = 33
+MODEL_KEYS = ["K", "QX", "QY", "OFFSET", "TRIM_ZERO"] + [f"TRIM_BIT{bit}" for bit in range(6)] \
+    + ["RANGE_RATIO", "BW_HZ"]
+
+
+def records(parameter_file, directory):
+    """Linearity surface and trim curve of the model at one corner."""
+    found = read_parameters(parameter_file)
+    missing = [key for key in MODEL_KEYS if key not in found]
+    if missing:
+        raise MeasureError(f"{parameter_file}: no {', '.join(missing)}")
+    parameters = {key: found[key] for key in MODEL_KEYS}
+    os.makedirs(directory, exist_ok=True)
+
+    grid = np.linspace(-FULL_SCALE, FULL_SCALE, SURFACE_STEPS)
+    points = [(vx, vy, 0, TRIM_CENTER) for vx in grid for vy in grid]
+    table = run_model(parameters, points, directory, "surface")
+    with open(os.path.join(directory, "surface.csv"), "w", encoding="utf-8") as handle:
+        handle.write("vx_mv,vy_mv,vout_mv\n")
+        for vx, vy, vout in zip(table["vx"], table["vy"], table["vout"]):
+            handle.write(f"{1000 * vx:.4f},{1000 * vy:.4f},{1000 * vout:.6f}\n")
+
+    points = [(0.0, 0.0, 0, code) for code in range(64)]
+    table = run_model(parameters, points, directory, "trim")
+    with open(os.path.join(directory, "trim.csv"), "w", encoding="utf-8") as handle:
+        handle.write("code,vout_mv\n")
+        for code, vout in zip(table["code"], table["vout"]):
+            handle.write(f"{int(code)},{1000 * vout:.6f}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench, or model records at one corner")
+    commands = parser.add_subparsers(dest="command")
+    record = commands.add_parser("records", help="surface and trim curve from fitted parameters")
+    record.add_argument("parameters", help="model_params.txt of a model bench run")
+    record.add_argument("directory", help="folder for surface.csv and trim.csv")
+    options = parser.parse_args(argv)
+    try:
+        if options.command == "records":
+            records(options.parameters, options.directory)
+        else:
+            bench()
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

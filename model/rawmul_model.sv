@@ -1,0 +1,72 @@
+// ----------------------------------------------------------------------
+// rawmul_model.sv    Real-number model of the RAWMUL channel
+// ----------------------------------------------------------------------
+// The parameters are fitted at one corner by benches/model.py from the
+// block simulations. vx and vy are the input voltages about VC, vout is
+// OUTP - OUTN, all in volts.
+
+`timescale 1ps / 1fs
+
+module rawmul_model #(
+  parameter real K           = 25.0,    // V/V^2, standard range
+  parameter real QX          = 0.0,     // 1/V
+  parameter real QY          = 0.0,     // 1/V
+  parameter real OFFSET      = 0.0,     // V, trim DAC excluded
+  parameter real TRIM_ZERO   = -0.079,  // V, DAC output at code 0
+  parameter real TRIM_BIT0   = 0.0025,  // V, DAC output step of each bit
+  parameter real TRIM_BIT1   = 0.0050,
+  parameter real TRIM_BIT2   = 0.0100,
+  parameter real TRIM_BIT3   = 0.0200,
+  parameter real TRIM_BIT4   = 0.0400,
+  parameter real TRIM_BIT5   = 0.0800,
+  parameter real RANGE_RATIO = 2.0,     // vy gain, high range over standard
+  parameter real BW_HZ       = 500.0e6,
+  parameter real VX_MAX      = 0.080,   // V, input range of either input
+  parameter real STEP_PS     = 10.0
+) (
+  input  real        vx,
+  input  real        vy,
+  input  logic       range_high,
+  input  logic [5:0] trim,
+  output real        vout,
+  output logic       fault
+);
+
+  localparam real PI = 3.14159265358979;
+
+  real  vy_eff;
+  real  trim_v;
+  real  target;
+  real  alpha;
+  logic unknown;
+  logic outside;
+
+  // vy in the high range counts RANGE_RATIO times, over half the span
+  assign vy_eff = (range_high === 1'b1) ? RANGE_RATIO * vy : vy;
+  assign trim_v = TRIM_ZERO + trim[0] * TRIM_BIT0 + trim[1] * TRIM_BIT1 + trim[2] * TRIM_BIT2
+                + trim[3] * TRIM_BIT3 + trim[4] * TRIM_BIT4 + trim[5] * TRIM_BIT5;
+  assign target = K * vx * vy_eff + QX * vx * vx + QY * vy_eff * vy_eff + OFFSET + trim_v;
+
+  // input checks
+  assign unknown = $isunknown(range_high) || $isunknown(trim);
+  assign outside = vx > VX_MAX || vx < -VX_MAX
+                || (range_high === 1'b1 && (vy > VX_MAX / 2 || vy < -VX_MAX / 2))
+                || (range_high !== 1'b1 && (vy > VX_MAX || vy < -VX_MAX));
+  assign fault = unknown || outside;
+
+  always @(posedge fault)
+    $display("rawmul_model: %0t: input out of range or unknown (vx %g, vy %g, range %b, trim %b)",
+             $time, vx, vy, range_high, trim);
+
+  // one pole, stepped every STEP_PS
+  initial begin
+    alpha = 1.0 - $exp(-2.0 * PI * BW_HZ * STEP_PS * 1.0e-12);
+    vout = 0.0;
+    forever begin
+      #(STEP_PS);
+      if (fault !== 1'b0) vout = 0.0;
+      else vout = vout + alpha * (target - vout);
+    end
+  end
+
+endmodule

@@ -1,0 +1,289 @@
+# ------------------------------------------------------------------
+# test_model.py    Known-answer tests of the model fitting code
+# ------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FS = model.FULL_SCALE
+SIGNS = [(1, 1), (1, -1), (-1, 1), (-1, -1)]
+
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+
+def product_table(k, offset=0.0, qx=0.0, qy=0.0):
+    return {(sx, sy): k * sx * sy * FS * FS + qx * (sx * FS) ** 2 + qy * (sy * FS) ** 2 + offset
+            for sx, sy in model.POINTS}
+
+
+def blocks(gain_in=-1.0, gain_pol=-1.0, gain_a=-0.5, gain_b=-0.5, squarer=0.01,
+           transimpedance=2000.0, follower=0.9, pole_hz=400e6, imbalance=0.0):
+    """Block results of an ideal channel with a squarer i = k (S) + imbalance v1 terms."""
+    amplitude = abs(gain_in) * FS
+    adder = {(sa, sb): gain_a * sa * amplitude + gain_b * sb * amplitude for sa, sb in SIGNS}
+    current = {}
+    for sx, sy in model.POINTS:
+        drive = model.adder_drive(sx * FS, sy * FS, gain_in, gain_pol, gain_a, gain_b)
+        v1p, v1n, v2p, v2n = drive
+        current[(sx, sy)] = squarer * model.square_sum(drive) + imbalance * (v1p ** 2 + v1n ** 2)
+    freq = np.logspace(6, 11, 101)
+    pole = 1.0 / (1.0 + 1j * freq / pole_hz)
+    flat = np.ones(freq.size, dtype=complex)
+    unit = 1e-6
+    return {
+        "inamp_gain": gain_in, "inamp_gain_high": 2.0 * gain_in, "polinv_gain": gain_pol,
+        "adder": adder, "adder_amplitude": amplitude, "squarer": current,
+        "tia_transimpedance": transimpedance, "outbuf_gain": follower,
+        "trim_codes": np.array(model.TRIM_CODES, dtype=float),
+        "trim_currents": np.array([(2 * code - 63) * unit for code in model.TRIM_CODES]),
+        "freq": freq, "responses": [flat, pole, flat],
+    }
+
+
+# ------------------------------------------------------------------
+# Product gain and composition
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("k", [25.0, -25.0])
+def test_cross_k_known_answer_each_sign(k):
+    table = product_table(k, offset=0.003, qx=0.7, qy=-0.4)
+    assert model.cross_k(table) == pytest.approx(k, rel=1e-12)
+
+
+def test_cross_k_catches_a_factor_of_two():
+    assert model.cross_k(product_table(12.5)) != pytest.approx(25.0, rel=0.1)
+
+
+def test_cross_k_missing_point_fails():
+    table = product_table(25.0)
+    del table[(-1, 1)]
+    with pytest.raises(MeasureError):
+        model.cross_k(table)
+
+
+@pytest.mark.parametrize("gain_a, gain_b", [(-0.5, -0.4), (-0.4, -0.5), (0.3, -0.6)])
+def test_adder_gains_in_both_orders(gain_a, gain_b):
+    amplitude = 0.074
+    table = {(sa, sb): gain_a * sa * amplitude + gain_b * sb * amplitude + 0.01
+             for sa, sb in SIGNS}
+    assert model.adder_gains(table, amplitude) == pytest.approx((gain_a, gain_b), rel=1e-12)
+
+
+def test_adder_gains_refuse_a_bad_amplitude():
+    with pytest.raises(MeasureError):
+        model.adder_gains({key: 0.0 for key in SIGNS}, 0.0)
+
+
+def test_square_sum_is_the_product_of_the_differences():
+    # v1p^2 + v1n^2 - v2p^2 - v2n^2 = 2 ga gb (xp - xn)(yp - yn)
+    drive = model.adder_drive(0.05, -0.03, -1.0, -1.0, -0.5, -0.5)
+    assert model.square_sum(drive) == pytest.approx(2 * 0.25 * (2 * 0.05) * (2 * -0.03))
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fit_recovers_the_product_of_gains(sign):
+    given = blocks(squarer=sign * 0.01)
+    parameters, gains = model.fit(given)
+    # K = 2 ga gb (gi (gp - 1))^2 ksq rt gf = 2 * 0.25 * 4 * 0.01 * 2000 * 0.9
+    assert parameters["K"] == pytest.approx(sign * 36.0, rel=1e-9)
+    assert gains["squarer_gain"] == pytest.approx(sign * 0.01, rel=1e-9)
+    assert parameters["RANGE_RATIO"] == pytest.approx(2.0)
+
+
+def test_fit_catches_a_factor_of_two_in_one_block():
+    base, _ = model.fit(blocks())
+    half, _ = model.fit(blocks(transimpedance=1000.0))
+    assert half["K"] == pytest.approx(base["K"] / 2, rel=1e-9)
+
+
+def test_fit_gives_the_quadratic_terms_of_an_unbalanced_squarer():
+    parameters, _ = model.fit(blocks(imbalance=0.002))
+    # at vy = 0: v1p = v2p = ga gi vx, so i = imbalance (2 (ga gi vx)^2)
+    expected = 0.002 * 2 * 0.25 * 2000 * 0.9
+    assert parameters["QX"] == pytest.approx(expected, rel=1e-9)
+    assert parameters["QY"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_fit_trim_weights_and_sign():
+    parameters, _ = model.fit(blocks())
+    step = 2e-6 * 2000 * 0.9
+    assert parameters["TRIM_ZERO"] == pytest.approx(-63e-6 * 2000 * 0.9)
+    for bit in range(6):
+        assert parameters[f"TRIM_BIT{bit}"] == pytest.approx(step * (1 << bit))
+
+
+def test_fit_missing_squarer_point_fails():
+    given = blocks()
+    del given["squarer"][(0, 1)]
+    with pytest.raises(MeasureError):
+        model.fit(given)
+
+
+def test_trim_weights_refuse_a_fractional_or_repeated_code():
+    with pytest.raises(MeasureError):
+        model.trim_weights([0, 1, 2, 4, 8, 16, 32.5], [0.0] * 7)
+    with pytest.raises(MeasureError):
+        model.trim_weights([0, 1, 1, 2, 4, 8, 16, 32], [0.0] * 8)
+
+
+# ------------------------------------------------------------------
+# Bandwidth
+# ------------------------------------------------------------------
+
+def test_bandwidth_of_one_pole():
+    freq = np.logspace(6, 11, 401)
+    response = 5.0 / (1.0 + 1j * freq / 300e6)
+    assert model.bandwidth(freq, [response]) == pytest.approx(300e6, rel=0.01)
+
+
+def test_bandwidth_of_two_equal_poles_is_lower():
+    # two real poles at fp give -3 dB at fp sqrt(sqrt(2) - 1)
+    freq = np.logspace(6, 11, 801)
+    pole = 1.0 / (1.0 + 1j * freq / 500e6)
+    expected = 500e6 * math.sqrt(math.sqrt(2.0) - 1.0)
+    assert model.bandwidth(freq, [pole, -pole]) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [(200e6, 800e6), (800e6, 200e6)])
+def test_bandwidth_takes_the_lower_pole_in_either_order(order):
+    freq = np.logspace(6, 11, 801)
+    responses = [1.0 / (1.0 + 1j * freq / pole) for pole in order]
+    assert 150e6 < model.bandwidth(freq, responses) < 200e6
+
+
+def test_bandwidth_without_a_corner_fails():
+    freq = np.logspace(6, 9, 50)
+    with pytest.raises(MeasureError):
+        model.bandwidth(freq, [np.ones(freq.size)])
+
+
+def test_bandwidth_refuses_mismatched_data():
+    freq = np.logspace(6, 11, 50)
+    with pytest.raises(MeasureError):
+        model.bandwidth(freq, [np.ones(49)])
+    with pytest.raises(MeasureError):
+        model.bandwidth(freq[::-1], [np.ones(50)])
+
+
+# ------------------------------------------------------------------
+# Agreement figure
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("model_k, channel_k, expected", [
+    (26.0, 25.0, 4.0), (25.0, 26.0, 100.0 / 26.0), (-26.0, -25.0, 4.0), (12.5, 25.0, 50.0),
+])
+def test_k_error_pct(model_k, channel_k, expected):
+    assert model.k_error_pct(model_k, channel_k) == pytest.approx(expected)
+
+
+def test_k_error_of_a_swapped_sign_is_large():
+    assert model.k_error_pct(25.0, -25.0) == pytest.approx(200.0)
+
+
+def test_k_error_refuses_zero_or_nan():
+    with pytest.raises(MeasureError):
+        model.k_error_pct(25.0, 0.0)
+    with pytest.raises(MeasureError):
+        model.k_error_pct(float("nan"), 25.0)
+
+
+# ------------------------------------------------------------------
+# Decks, figures and parameter files
+# ------------------------------------------------------------------
+
+def test_fill_replaces_every_field():
+    assert model.fill("dc vin @amp@ -@amp@ -@amp@", {"amp": 0.08}) == "dc vin 0.08 -0.08 -0.08"
+
+
+def test_fill_refuses_a_missing_or_unused_field():
+    with pytest.raises(MeasureError):
+        model.fill("dc vin @amp@", {})
+    with pytest.raises(MeasureError):
+        model.fill("dc vin 0.08", {"amp": 0.08})
+
+
+def test_values_brackets_negatives():
+    assert model.values([0.08, -0.08, 0]) == "0.08 (-0.08) 0"
+
+
+def test_by_point_refuses_off_grid_and_repeated_points():
+    with pytest.raises(MeasureError):
+        model.by_point([0.05], [0.0], [1.0])
+    with pytest.raises(MeasureError):
+        model.by_point([0.08, 0.08], [0.0, 0.0], [1.0, 2.0])
+
+
+def test_figures_reads_names_and_refuses_garbage():
+    text = "Doing analysis\ninamp_gain = -0.925625\ntia_level = 0.510867\n"
+    assert model.figures(text) == {"inamp_gain": -0.925625, "tia_level": 0.510867}
+    with pytest.raises(MeasureError):
+        model.figures("inamp_gain = -0.92x\n")
+
+
+def test_every_model_deck_fills_with_the_fields_the_bench_gives():
+    for name in ["inamp", "polinv", "adder", "squarer", "tia", "outbuf", "trimdac", "channel"]:
+        text = Path(model.DECKS, name + ".sp").read_text()
+        assert model.FIELD.findall(text), name
+
+
+def test_channel_subckt_drops_includes():
+    text = model.channel_subckt()
+    assert ".subckt rawmul " in text and ".include" not in text.lower()
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "model_params.txt"
+    model.write_parameters(path, {"K": 25.0}, {"inamp_gain": -0.93})
+    assert model.read_parameters(path) == {"K": 25.0, "inamp_gain": -0.93}
+
+
+def test_parameter_file_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_parameters(CASES / "garbled_params.txt")
+    with pytest.raises(MeasureError):
+        model.read_parameters(tmp_path / "absent.txt")
+
+
+def test_records_need_every_parameter(tmp_path):
+    with pytest.raises(MeasureError):
+        model.records(CASES / "partial_params.txt", tmp_path)
+
+
+# ------------------------------------------------------------------
+# Model in Icarus
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("k", [25.0, -15.0])
+def test_model_in_icarus_gives_its_k_back(tmp_path, k):
+    parameters = {key: 0.0 for key in model.MODEL_KEYS}
+    parameters.update(K=k, RANGE_RATIO=2.0, BW_HZ=500e6, QX=0.5, OFFSET=0.001)
+    points = [(sx * FS, sy * FS, 0, 32) for sx, sy in model.POINTS]
+    table = model.run_model(parameters, points, tmp_path)
+    found = model.by_point(table["vx"], table["vy"], table["vout"])
+    assert model.cross_k(found) == pytest.approx(k, rel=1e-6)
+    assert found[(0, 0)] == pytest.approx(0.001, rel=1e-6)
+    assert found[(1, 0)] - found[(0, 0)] == pytest.approx(0.5 * FS * FS, rel=1e-6)
+
+
+def test_records_write_surface_and_trim(tmp_path):
+    model.records(CASES / "tt_params.txt", tmp_path)
+    surface = np.loadtxt(tmp_path / "surface.csv", delimiter=",", skiprows=1)
+    trim = np.loadtxt(tmp_path / "trim.csv", delimiter=",", skiprows=1)
+    assert surface.shape == (33 * 33, 3)
+    corner = surface[(surface[:, 0] == 80) & (surface[:, 1] == 80)][0, 2]
+    assert corner == pytest.approx(25.0 * 6.4 + 1.0, rel=1e-4)
+    assert trim.shape == (64, 2)
+    assert np.all(np.diff(trim[:, 1]) > 0)
