@@ -19,7 +19,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, parse_number, read_table  # noqa: E402
+from measure import MeasureError, dcsweep_figures, parse_number, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -36,6 +36,11 @@ SIM_LIMIT    = 3600      # s, one ngspice run
 
 # input points in units of full scale: origin, four quadrants, one axis each
 POINTS = [(0, 0), (1, 1), (1, -1), (-1, 1), (-1, -1), (1, 0), (0, 1)]
+AXES = [(0, 0), (1, 0), (0, 1)]
+
+# amplitude pairs (x, y) at which the product of block gains is taken
+PAIRS = [(1, 1), (0.5, 1), (1, 0.5)]
+LEVELS = (1, 0.5)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -53,20 +58,32 @@ INCLUDE = re.compile(r"^\.include\s+(benches/\S+)\s*$", re.M | re.I)
 # Fitting
 # ------------------------------------------------------------------
 
-def secant(high, low, step):
-    """Gain over a symmetric step: (out(+step) - out(-step)) / 2 step."""
+def secant(table, step):
+    """Gain over a symmetric step, (out(+step) - out(-step)) / 2 step, from {input: output}."""
     if not step > 0:
         raise MeasureError(f"step {step} is not positive")
-    return (high - low) / (2.0 * step)
+    found = {}
+    for sign in (1, -1):
+        match = [value for level, value in table.items() if abs(level - sign * step) <= 1e-7]
+        if len(match) != 1:
+            raise MeasureError(f"no single output at input {sign * step:.6g}")
+        found[sign] = match[0]
+    return (found[1] - found[-1]) / (2.0 * step)
+
+
+def grid_key(x, y, scale=FULL_SCALE):
+    """(x, y) in quarters of full scale, refusing points off that grid."""
+    key = (round(4 * x / scale) / 4, round(4 * y / scale) / 4)
+    if abs(x - key[0] * scale) > 1e-6 or abs(y - key[1] * scale) > 1e-6:
+        raise MeasureError(f"point ({x}, {y}) is not on the grid of quarter full scale")
+    return key
 
 
 def by_point(xs, ys, values, scale=FULL_SCALE):
-    """Map (sx, sy) in units of full scale to the value measured there."""
+    """Map (x, y) in units of full scale to the value measured there."""
     table = {}
     for x, y, value in zip(xs, ys, values):
-        key = (round(x / scale), round(y / scale))
-        if abs(x - key[0] * scale) > 1e-6 or abs(y - key[1] * scale) > 1e-6:
-            raise MeasureError(f"point ({x}, {y}) is not on the full-scale grid")
+        key = grid_key(x, y, scale)
         if key in table:
             raise MeasureError(f"point {key} is given twice")
         table[key] = value
@@ -79,38 +96,41 @@ def need(table, keys, what):
         raise MeasureError(f"{what}: no value at {missing}")
 
 
-def cross(table):
-    """Four-quadrant difference v(++) - v(+-) - v(-+) + v(--)."""
-    need(table, [(1, 1), (1, -1), (-1, 1), (-1, -1)], "cross difference")
-    return table[(1, 1)] - table[(1, -1)] - table[(-1, 1)] + table[(-1, -1)]
+def quadrants(pair):
+    """The four sign points of an amplitude pair, ++, +-, -+, --."""
+    ax, ay = pair
+    return [(ax, ay), (ax, -ay), (-ax, ay), (-ax, -ay)]
 
 
-def cross_k(table, scale=FULL_SCALE):
-    """Product gain from the four quadrant points, in units per V^2."""
-    return cross(table) / (4.0 * scale * scale)
+def cross(table, pair=(1, 1)):
+    """Four-quadrant difference v(++) - v(+-) - v(-+) + v(--) at an amplitude pair."""
+    keys = quadrants(pair)
+    need(table, keys, "cross difference")
+    return table[keys[0]] - table[keys[1]] - table[keys[2]] + table[keys[3]]
 
 
-def adder_gains(table, amplitude):
-    """Gains of inputs A and B from the outputs at (+-a, +-a)."""
-    need(table, [(1, 1), (1, -1), (-1, 1), (-1, -1)], "adder")
-    if not amplitude > 0:
-        raise MeasureError(f"adder amplitude {amplitude} is not positive")
-    pp, pm, mp, mm = (table[key] for key in [(1, 1), (1, -1), (-1, 1), (-1, -1)])
-    gain_a = (pp + pm - mp - mm) / (4.0 * amplitude)
-    gain_b = (pp - pm + mp - mm) / (4.0 * amplitude)
+def cross_k(table, pair=(1, 1), scale=FULL_SCALE):
+    """Product gain from the four quadrant points of a pair, in units per V^2."""
+    return cross(table, pair) / (4.0 * pair[0] * pair[1] * scale * scale)
+
+
+def adder_gains(table, amplitude_a, amplitude_b):
+    """Gains of inputs A and B from the outputs at (+-a, +-b), keyed by sign."""
+    need(table, quadrants((1, 1)), "adder")
+    if not (amplitude_a > 0 and amplitude_b > 0):
+        raise MeasureError(f"adder amplitudes {amplitude_a}, {amplitude_b} are not positive")
+    pp, pm, mp, mm = (table[key] for key in quadrants((1, 1)))
+    gain_a = (pp + pm - mp - mm) / (4.0 * amplitude_a)
+    gain_b = (pp - pm + mp - mm) / (4.0 * amplitude_b)
     return gain_a, gain_b
 
 
-def front_end(vx, vy, gain_in, gain_pol):
-    """xn, xp, yn, yp about VC for inputs vx and vy, standard range."""
-    xn = gain_in * vx
-    yn = gain_in * vy
-    return xn, gain_pol * xn, yn, gain_pol * yn
-
-
-def adder_drive(vx, vy, gain_in, gain_pol, gain_a, gain_b):
-    """v1p, v1n, v2p, v2n about VC, each adder as gain_a A + gain_b B."""
-    xn, xp, yn, yp = front_end(vx, vy, gain_in, gain_pol)
+def adder_drive(vx, vy, stage_x, stage_y):
+    """v1p, v1n, v2p, v2n about VC; each stage is (input, phase, adder) gains of x or y."""
+    gain_in_x, gain_pol_x, gain_a = stage_x
+    gain_in_y, gain_pol_y, gain_b = stage_y
+    xn, yn = gain_in_x * vx, gain_in_y * vy
+    xp, yp = gain_pol_x * xn, gain_pol_y * yn
     return (gain_a * xn + gain_b * yn, gain_a * xp + gain_b * yp,
             gain_a * xn + gain_b * yp, gain_a * xp + gain_b * yn)
 
@@ -121,18 +141,32 @@ def square_sum(drive):
     return v1p * v1p + v1n * v1n - v2p * v2p - v2n * v2n
 
 
-def squarer_gain(current, square):
+def squarer_gain(current, square, pair=(1, 1)):
     """A/V^2 from the cross differences of current and square sum."""
-    denominator = cross(square)
+    denominator = cross(square, pair)
     if denominator == 0:
         raise MeasureError("square sum has no cross difference")
-    return cross(current) / denominator
+    return cross(current, pair) / denominator
 
 
-def compose_k(gain_in, gain_pol, gain_a, gain_b, squarer, transimpedance, follower):
+def compose_k(stage_x, stage_y, squarer, transimpedance, follower):
     """K of OUTP - OUTN per vx vy, the product of the block gains."""
-    span = gain_in * (gain_pol - 1.0)
-    return 2.0 * gain_a * gain_b * span * span * squarer * transimpedance * follower
+    gain_in_x, gain_pol_x, gain_a = stage_x
+    gain_in_y, gain_pol_y, gain_b = stage_y
+    span_x = gain_in_x * (gain_pol_x - 1.0)
+    span_y = gain_in_y * (gain_pol_y - 1.0)
+    return 2.0 * gain_a * gain_b * span_x * span_y * squarer * transimpedance * follower
+
+
+def compression(k_full, k_half_x, k_half_y, scale=FULL_SCALE):
+    """K0, CX and CY of K (1 + CX vx^2 + CY vy^2) from K at (1, 1), (1/2, 1) and (1, 1/2)."""
+    span = 0.75 * scale * scale
+    slope_x = (k_full - k_half_x) / span
+    slope_y = (k_full - k_half_y) / span
+    k_zero = k_full - (slope_x + slope_y) * scale * scale
+    if k_zero == 0:
+        raise MeasureError("K at zero input is zero")
+    return k_zero, slope_x / k_zero, slope_y / k_zero
 
 
 def bandwidth(freq, responses, reference=AC_REFERENCE):
@@ -182,43 +216,55 @@ def k_error_pct(model_k, channel_k):
     return 100.0 * abs(model_k - channel_k) / abs(channel_k)
 
 
+def stages(blocks, pair):
+    """Front-end and adder gains of the x and y paths at an amplitude pair."""
+    ax, ay = pair
+    gain_a, gain_b = blocks["adder_gains"][pair]
+    return ((blocks["inamp_gain"][ax], blocks["polinv_gain"][ax], gain_a),
+            (blocks["inamp_gain"][ay], blocks["polinv_gain"][ay], gain_b))
+
+
 def fit(blocks):
     """Model parameters from the block results.
 
-    blocks holds inamp_gain, inamp_gain_high, polinv_gain, adder (table by
-    sign), adder_amplitude, squarer (current by point), tia_transimpedance,
-    outbuf_gain, trim_codes, trim_currents, freq and responses.
+    blocks holds, by amplitude in units of full scale, inamp_gain and
+    polinv_gain; inamp_gain_high at one half; adder_gains by amplitude
+    pair; squarer (current by point); tia_transimpedance, outbuf_gain,
+    trim_codes, trim_currents, freq and responses.
     """
-    gain_in = blocks["inamp_gain"]
-    gain_pol = blocks["polinv_gain"]
-    gain_a, gain_b = adder_gains(blocks["adder"], blocks["adder_amplitude"])
-    square = {}
-    for sx, sy in POINTS:
-        drive = adder_drive(sx * FULL_SCALE, sy * FULL_SCALE, gain_in, gain_pol, gain_a, gain_b)
-        square[(sx, sy)] = square_sum(drive)
     current = blocks["squarer"]
-    need(current, POINTS, "squarer")
-    squarer = squarer_gain(current, square)
     transimpedance = blocks["tia_transimpedance"]
     follower = blocks["outbuf_gain"]
     scale = transimpedance * follower
+    products = {}
+    for pair in PAIRS:
+        stage_x, stage_y = stages(blocks, pair)
+        square = {point: square_sum(adder_drive(point[0] * FULL_SCALE, point[1] * FULL_SCALE,
+                                                stage_x, stage_y))
+                  for point in quadrants(pair)}
+        squarer = squarer_gain(current, square, pair)
+        products[pair] = compose_k(stage_x, stage_y, squarer, transimpedance, follower)
+        if pair == (1, 1):
+            gains = dict(zip(["inamp_gain", "polinv_gain", "adder_gain_a"], stage_x))
+            gains.update(adder_gain_b=stage_y[2], squarer_gain=squarer,
+                         tia_transimpedance=transimpedance, outbuf_gain=follower,
+                         k_full_scale=products[pair])
+    k_zero, cubic_x, cubic_y = compression(products[(1, 1)], products[(0.5, 1)],
+                                           products[(1, 0.5)])
+    need(current, AXES, "squarer")
     trim_zero, trim_bits = trim_weights(blocks["trim_codes"], blocks["trim_currents"])
-    if gain_in == 0:
-        raise MeasureError("input amplifier gain is zero")
     return {
-        "K": compose_k(gain_in, gain_pol, gain_a, gain_b, squarer, transimpedance, follower),
+        "K": k_zero,
+        "CX": cubic_x,
+        "CY": cubic_y,
         "QX": scale * (current[(1, 0)] - current[(0, 0)]) / FULL_SCALE ** 2,
         "QY": scale * (current[(0, 1)] - current[(0, 0)]) / FULL_SCALE ** 2,
         "OFFSET": scale * current[(0, 0)],
         "TRIM_ZERO": scale * trim_zero,
         **{f"TRIM_BIT{bit}": scale * step for bit, step in enumerate(trim_bits)},
-        "RANGE_RATIO": blocks["inamp_gain_high"] / gain_in,
+        "RANGE_RATIO": blocks["inamp_gain_high"] / blocks["inamp_gain"][0.5],
         "BW_HZ": bandwidth(blocks["freq"], blocks["responses"]),
-    }, {
-        "inamp_gain": gain_in, "polinv_gain": gain_pol, "adder_gain_a": gain_a,
-        "adder_gain_b": gain_b, "squarer_gain": squarer,
-        "tia_transimpedance": transimpedance, "outbuf_gain": follower,
-    }
+    }, gains
 
 
 # ------------------------------------------------------------------
@@ -239,7 +285,8 @@ def fill(template, fields):
 
 def values(items):
     """A compose list; ngspice reads "a -b" as a difference, so negatives are bracketed."""
-    return " ".join(f"({value:.9g})" if value < 0 else f"{value:.9g}" for value in items)
+    texts = [f"{value:.9g}" for value in items]
+    return " ".join(f"({text})" if text.startswith("-") else text for text in texts)
 
 
 def deck_text(name, fields, header, netlist, before=""):
@@ -315,37 +362,66 @@ def point_lists(points):
             values(sy * FULL_SCALE for _, sy in points))
 
 
+def transfer(path, columns=("drive", "vout"), select=None):
+    """{input: output} of a block's table, optionally of the rows select(row) keeps."""
+    table = read_table(path, list(columns) + ([] if select is None else [select[0]]))
+    found = {}
+    for index, (drive, vout) in enumerate(zip(table[columns[0]], table[columns[1]])):
+        if select is not None and not select[1](table[select[0]][index]):
+            continue
+        found[float(drive)] = float(vout)
+    return found
+
+
 def run_blocks(directory, header, netlist, vdd):
     """Simulate the blocks in signal order and gather what fit() needs."""
     blocks = {}
-    out = simulate("inamp", {"amp": FULL_SCALE, "half": FULL_SCALE / 2, "vdd": vdd},
-                   directory, header, netlist)
-    found = figures(out)
-    blocks["inamp_gain"] = found["inamp_gain"]
-    blocks["inamp_gain_high"] = found["inamp_gain_high"]
-    swing = abs(blocks["inamp_gain"]) * FULL_SCALE
+    inputs = [sign * level * FULL_SCALE for level in LEVELS for sign in (1, -1)] + [0.0]
+    simulate("inamp", {"inputs": values(inputs), "vdd": vdd}, directory, header, netlist)
+    path = os.path.join(directory, "inamp.txt")
+    standard = transfer(path, select=("range", lambda value: value == 0))
+    high = transfer(path, select=("range", lambda value: value > 0))
+    blocks["inamp_gain"] = {level: secant(standard, level * FULL_SCALE) for level in LEVELS}
+    blocks["inamp_gain_high"] = secant(high, 0.5 * FULL_SCALE)
+    swings = {level: abs(blocks["inamp_gain"][level]) * level * FULL_SCALE for level in LEVELS}
 
-    found = figures(simulate("polinv", {"amp": swing}, directory, header, netlist))
-    blocks["polinv_gain"] = found["polinv_gain"]
+    inputs = [sign * swings[level] for level in LEVELS for sign in (1, -1)] + [0.0]
+    simulate("polinv", {"inputs": values(inputs)}, directory, header, netlist)
+    table = transfer(os.path.join(directory, "polinv.txt"))
+    blocks["polinv_gain"] = {level: secant(table, swings[level]) for level in LEVELS}
 
-    signs = [(1, 1), (1, -1), (-1, 1), (-1, -1)]
-    simulate("adder", {"ina": values(sa * swing for sa, _ in signs),
-                       "inb": values(sb * swing for _, sb in signs),
-                       "va_ac": blocks["inamp_gain"] * FULL_SCALE},
+    # adders at the x and y swings of each pair, four signs a pair
+    drives = [(sa * swings[ax], sb * swings[ay]) for ax, ay in PAIRS
+              for sa, sb in quadrants((1, 1))]
+    simulate("adder", {"ina": values(a for a, _ in drives), "inb": values(b for _, b in drives),
+                       "va_ac": f"{blocks['inamp_gain'][1] * FULL_SCALE:.9g}"},
              directory, header, netlist)
     table = read_table(os.path.join(directory, "adder.txt"), ["ina", "inb", "vout"])
-    blocks["adder"] = by_point(table["ina"], table["inb"], table["vout"], swing)
-    blocks["adder_amplitude"] = swing
-    gain_a, gain_b = adder_gains(blocks["adder"], swing)
+    if len(table["vout"]) != len(drives):
+        raise MeasureError(f"adder gave {len(table['vout'])} points for {len(drives)}")
+    blocks["adder_gains"] = {}
+    for index, pair in enumerate(PAIRS):
+        rows = range(4 * index, 4 * index + 4)
+        for row, (a, b) in zip(rows, drives[4 * index:4 * index + 4]):
+            if abs(table["ina"][row] - a) > 1e-7 or abs(table["inb"][row] - b) > 1e-7:
+                raise MeasureError(f"adder row {row} is not at ({a:.6g}, {b:.6g})")
+        signs = dict(zip(quadrants((1, 1)), (table["vout"][row] for row in rows)))
+        blocks["adder_gains"][pair] = adder_gains(signs, swings[pair[0]], swings[pair[1]])
 
     # squarer gates at each point, and the AC drive of a unit vY at vX = +80 mV
-    gain_in, gain_pol = blocks["inamp_gain"], blocks["polinv_gain"]
-    drives = [adder_drive(sx * FULL_SCALE, sy * FULL_SCALE, gain_in, gain_pol, gain_a, gain_b)
-              for sx, sy in POINTS]
-    bias = adder_drive(FULL_SCALE, 0.0, gain_in, gain_pol, gain_a, gain_b)
-    unit = [a - b for a, b in zip(adder_drive(FULL_SCALE, 1.0, gain_in, gain_pol, gain_a, gain_b),
-                                  bias)]
-    vx, vy = point_lists(POINTS)
+    points, drives = [], []
+    for pair in PAIRS:
+        for point in quadrants(pair):
+            points.append(point)
+            drives.append(adder_drive(point[0] * FULL_SCALE, point[1] * FULL_SCALE,
+                                      *stages(blocks, pair)))
+    for point in AXES:
+        points.append(point)
+        drives.append(adder_drive(point[0] * FULL_SCALE, point[1] * FULL_SCALE,
+                                  *stages(blocks, (1, 1))))
+    bias = adder_drive(FULL_SCALE, 0.0, *stages(blocks, (1, 1)))
+    unit = [a - b for a, b in zip(adder_drive(FULL_SCALE, 1.0, *stages(blocks, (1, 1))), bias)]
+    vx, vy = point_lists(points)
     fields = {"vx": vx, "vy": vy,
               **{name: values(drive[index] for drive in drives)
                  for index, name in enumerate(["d1p", "d1n", "d2p", "d2n"])},
@@ -356,7 +432,8 @@ def run_blocks(directory, header, netlist, vdd):
     simulate("squarer", fields, directory, header, netlist)
     table = read_table(os.path.join(directory, "squarer.txt"), ["vx", "vy", "il", "ir", "iout"])
     blocks["squarer"] = by_point(table["vx"], table["vy"], table["iout"])
-    peak = max(abs(value - table["il"][0]) for value in table["il"])
+    idle = table["il"][points.index((0, 0))]
+    peak = max(abs(value - idle) for value in table["il"])
 
     found = figures(simulate("tia", {"iamp": f"{peak:.9g}"}, directory, header, netlist))
     blocks["tia_transimpedance"] = found["tia_transimpedance"]
@@ -419,6 +496,19 @@ def run_model(parameters, points, directory, name="model"):
     return table
 
 
+def model_range_ratio(parameters, directory):
+    """The range bench's ratio taken on the model: vx at +80 mV, vy from -40 to +40 mV."""
+    half = FULL_SCALE / 2
+    points = [(FULL_SCALE, -half, high, TRIM_CENTER) for high in (0, 1)] \
+        + [(FULL_SCALE, half, high, TRIM_CENTER) for high in (0, 1)]
+    table = run_model(parameters, points, directory, "range")
+    standard = table["vout"][2] - table["vout"][0]
+    high = table["vout"][3] - table["vout"][1]
+    if standard == 0:
+        raise MeasureError("the model's standard range has no gain")
+    return high / standard
+
+
 def run_testbench(parameters, directory):
     """The model's self-checking testbench with this corner's parameters."""
     binary = os.path.join(directory, "testbench.vvp")
@@ -472,7 +562,8 @@ def bench():
         handle.write(SPICEINIT)
 
     # the channel runs beside the block benches
-    vx, vy = point_lists(POINTS)
+    points = POINTS + quadrants(PAIRS[1]) + quadrants(PAIRS[2])
+    vx, vy = point_lists(points)
     channel = start("channel", deck_text("channel", {"vx": vx, "vy": vy}, header, netlist,
                                          channel_subckt()), directory)
     try:
@@ -485,8 +576,8 @@ def bench():
     parameters, gains = fit(blocks)
     write_parameters(os.path.join(directory, "model_params.txt"), parameters, gains)
     run_testbench(parameters, directory)
-    points = [(sx * FULL_SCALE, sy * FULL_SCALE, 0, TRIM_CENTER) for sx, sy in POINTS]
-    model = run_model(parameters, points, directory)
+    model = run_model(parameters, [(sx * FULL_SCALE, sy * FULL_SCALE, 0, TRIM_CENTER)
+                                   for sx, sy in points], directory)
     if np.any(model["fault"] != 0):
         raise MeasureError("the model flagged a point of the bench")
     model_points = by_point(model["vx"], model["vy"], model["vout"])
@@ -496,8 +587,11 @@ def bench():
     print(f"model_k = {model_k:.6g}")
     print(f"channel_k = {channel_k:.6g}")
     print(f"k_error_pct = {k_error_pct(model_k, channel_k):.6g}")
+    for pair, name in [(PAIRS[1], "half_x"), (PAIRS[2], "half_y")]:
+        error = k_error_pct(cross_k(model_points, pair), cross_k(channel_points, pair))
+        print(f"k_{name}_error_pct = {error:.6g}")
     print(f"model_bw_mhz = {parameters['BW_HZ'] / 1e6:.6g}")
-    print(f"model_range_ratio = {parameters['RANGE_RATIO']:.6g}")
+    print(f"model_range_ratio = {model_range_ratio(parameters, directory):.6g}")
     print(f"model_offset_mv = {1000 * model_points[(0, 0)]:.6g}")
     print(f"channel_offset_mv = {1000 * channel_points[(0, 0)]:.6g}")
 
@@ -507,7 +601,7 @@ def bench():
 # ------------------------------------------------------------------
 
 SURFACE_STEPS = 33
-MODEL_KEYS = ["K", "QX", "QY", "OFFSET", "TRIM_ZERO"] + [f"TRIM_BIT{bit}" for bit in range(6)] \
+MODEL_KEYS = ["K", "CX", "CY", "QX", "QY", "OFFSET", "TRIM_ZERO"] + [f"TRIM_BIT{bit}" for bit in range(6)] \
     + ["RANGE_RATIO", "BW_HZ"]
 
 
@@ -527,6 +621,12 @@ def records(parameter_file, directory):
         handle.write("vx_mv,vy_mv,vout_mv\n")
         for vx, vy, vout in zip(table["vx"], table["vy"], table["vout"]):
             handle.write(f"{1000 * vx:.4f},{1000 * vy:.4f},{1000 * vout:.6f}\n")
+
+    # the DC nonlinearity of the surface, as the dcsweep bench defines it
+    figures_found = dcsweep_figures(table)
+    with open(os.path.join(directory, "summary.txt"), "w", encoding="utf-8") as handle:
+        for key, value in figures_found.items():
+            handle.write(f"{key} {value:.6g}\n")
 
     points = [(0.0, 0.0, 0, code) for code in range(64)]
     table = run_model(parameters, points, directory, "trim")

@@ -8,7 +8,9 @@
 `timescale 1ps / 1fs
 
 module rawmul_model #(
-  parameter real K           = 25.0,    // V/V^2, standard range
+  parameter real K           = 25.0,    // V/V^2 at zero input, standard range
+  parameter real CX          = 0.0,     // 1/V^2, compression of K with vx
+  parameter real CY          = 0.0,     // 1/V^2, compression of K with vy
   parameter real QX          = 0.0,     // 1/V
   parameter real QY          = 0.0,     // 1/V
   parameter real OFFSET      = 0.0,     // V, trim DAC excluded
@@ -45,7 +47,8 @@ module rawmul_model #(
   assign vy_eff = (range_high === 1'b1) ? RANGE_RATIO * vy : vy;
   assign trim_v = TRIM_ZERO + trim[0] * TRIM_BIT0 + trim[1] * TRIM_BIT1 + trim[2] * TRIM_BIT2
                 + trim[3] * TRIM_BIT3 + trim[4] * TRIM_BIT4 + trim[5] * TRIM_BIT5;
-  assign target = K * vx * vy_eff + QX * vx * vx + QY * vy_eff * vy_eff + OFFSET + trim_v;
+  assign target = K * vx * vy_eff * (1.0 + CX * vx * vx + CY * vy_eff * vy_eff)
+                + QX * vx * vx + QY * vy_eff * vy_eff + OFFSET + trim_v;
 
   // input checks
   assign unknown = $isunknown(range_high) || $isunknown(trim);

@@ -8,6 +8,8 @@
 
 module rawmul_model_run #(
   parameter real K           = 25.0,
+  parameter real CX          = 0.0,
+  parameter real CY          = 0.0,
   parameter real QX          = 0.0,
   parameter real QY          = 0.0,
   parameter real OFFSET      = 0.0,
@@ -33,7 +35,7 @@ module rawmul_model_run #(
   logic       fault;
 
   rawmul_model #(
-    .K(K), .QX(QX), .QY(QY), .OFFSET(OFFSET), .TRIM_ZERO(TRIM_ZERO),
+    .K(K), .CX(CX), .CY(CY), .QX(QX), .QY(QY), .OFFSET(OFFSET), .TRIM_ZERO(TRIM_ZERO),
     .TRIM_BIT0(TRIM_BIT0), .TRIM_BIT1(TRIM_BIT1), .TRIM_BIT2(TRIM_BIT2),
     .TRIM_BIT3(TRIM_BIT3), .TRIM_BIT4(TRIM_BIT4), .TRIM_BIT5(TRIM_BIT5),
     .RANGE_RATIO(RANGE_RATIO), .BW_HZ(BW_HZ)

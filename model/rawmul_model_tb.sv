@@ -6,6 +6,8 @@
 
 module rawmul_model_tb #(
   parameter real K           = 25.0,
+  parameter real CX          = 0.0,
+  parameter real CY          = 0.0,
   parameter real QX          = 0.0,
   parameter real QY          = 0.0,
   parameter real OFFSET      = 0.0,
@@ -52,6 +54,8 @@ module rawmul_model_tb #(
 
   rawmul_model #(
     .K           (K),
+    .CX          (CX),
+    .CY          (CY),
     .QX          (QX),
     .QY          (QY),
     .OFFSET      (OFFSET),
@@ -134,7 +138,8 @@ module rawmul_model_tb #(
       sign_y   = (quadrant < 2) ? 1.0 : -1.0;
       measure(sign_x * FULL_SCALE, sign_y * FULL_SCALE, 1'b0, MID_CODE, level);
       change   = level - origin;
-      expected = (sign_x * sign_y * K + QX + QY) * FULL_SCALE * FULL_SCALE;
+      expected = (sign_x * sign_y * K * (1.0 + (CX + CY) * FULL_SCALE * FULL_SCALE) + QX + QY)
+               * FULL_SCALE * FULL_SCALE;
       check(change * sign_x * sign_y * K > 0.0,
             $sformatf("quadrant sign at vx %g, vy %g: vout change %g V, K %g",
                       sign_x * FULL_SCALE, sign_y * FULL_SCALE, change, K));
@@ -162,15 +167,20 @@ module rawmul_model_tb #(
     real high_origin;
     real high_vx;
     real vx_shift;
+    real expected;
 
+    // the compression in vy acts on RANGE_RATIO times the input in the high range
+    expected = RANGE_RATIO
+             * (1.0 + CX * FULL_SCALE * FULL_SCALE + CY * (RANGE_RATIO * HALF_SCALE) ** 2)
+             / (1.0 + CX * FULL_SCALE * FULL_SCALE + CY * HALF_SCALE * HALF_SCALE);
     measure(FULL_SCALE, -HALF_SCALE, 1'b0, MID_CODE, standard_low);
     measure(FULL_SCALE, HALF_SCALE, 1'b0, MID_CODE, standard_high);
     measure(FULL_SCALE, -HALF_SCALE, 1'b1, MID_CODE, high_low);
     measure(FULL_SCALE, HALF_SCALE, 1'b1, MID_CODE, high_high);
     ratio = (high_high - high_low) / (standard_high - standard_low);
-    check(magnitude(ratio - RANGE_RATIO) <= RATIO_TOLERANCE * magnitude(RANGE_RATIO),
+    check(magnitude(ratio - expected) <= RATIO_TOLERANCE * magnitude(expected),
           $sformatf("range ratio %g (high %g V, standard %g V over vy -40 to +40 mV), expected %g +- 0.1 %%",
-                    ratio, high_high - high_low, standard_high - standard_low, RANGE_RATIO));
+                    ratio, high_high - high_low, standard_high - standard_low, expected));
 
     measure(0.0, 0.0, 1'b0, MID_CODE, standard_origin);
     measure(FULL_SCALE, 0.0, 1'b0, MID_CODE, standard_vx);

@@ -24,28 +24,35 @@ SIGNS = [(1, 1), (1, -1), (-1, 1), (-1, -1)]
 # Helpers
 # ------------------------------------------------------------------
 
-def product_table(k, offset=0.0, qx=0.0, qy=0.0):
+def product_table(k, offset=0.0, qx=0.0, qy=0.0, pair=(1, 1)):
+    points = model.POINTS + model.quadrants(pair)
     return {(sx, sy): k * sx * sy * FS * FS + qx * (sx * FS) ** 2 + qy * (sy * FS) ** 2 + offset
-            for sx, sy in model.POINTS}
+            for sx, sy in points}
 
 
 def blocks(gain_in=-1.0, gain_pol=-1.0, gain_a=-0.5, gain_b=-0.5, squarer=0.01,
-           transimpedance=2000.0, follower=0.9, pole_hz=400e6, imbalance=0.0):
-    """Block results of an ideal channel with a squarer i = k (S) + imbalance v1 terms."""
-    amplitude = abs(gain_in) * FS
-    adder = {(sa, sb): gain_a * sa * amplitude + gain_b * sb * amplitude for sa, sb in SIGNS}
+           transimpedance=2000.0, follower=0.9, pole_hz=400e6, imbalance=0.0, cubic=0.0):
+    """Block results of a channel whose squarer gives i = k S (1 + cubic S) plus an
+    imbalance of v1 terms, with linear stages of the given gains."""
+    stage_x = (gain_in, gain_pol, gain_a)
+    stage_y = (gain_in, gain_pol, gain_b)
     current = {}
-    for sx, sy in model.POINTS:
-        drive = model.adder_drive(sx * FS, sy * FS, gain_in, gain_pol, gain_a, gain_b)
+    for point in model.AXES + [q for pair in model.PAIRS for q in model.quadrants(pair)]:
+        drive = model.adder_drive(point[0] * FS, point[1] * FS, stage_x, stage_y)
         v1p, v1n, v2p, v2n = drive
-        current[(sx, sy)] = squarer * model.square_sum(drive) + imbalance * (v1p ** 2 + v1n ** 2)
+        square = model.square_sum(drive)
+        current[point] = squarer * square * (1 + cubic * abs(square)) \
+            + imbalance * (v1p ** 2 + v1n ** 2)
     freq = np.logspace(6, 11, 101)
     pole = 1.0 / (1.0 + 1j * freq / pole_hz)
     flat = np.ones(freq.size, dtype=complex)
     unit = 1e-6
     return {
-        "inamp_gain": gain_in, "inamp_gain_high": 2.0 * gain_in, "polinv_gain": gain_pol,
-        "adder": adder, "adder_amplitude": amplitude, "squarer": current,
+        "inamp_gain": {level: gain_in for level in model.LEVELS},
+        "inamp_gain_high": 2.0 * gain_in,
+        "polinv_gain": {level: gain_pol for level in model.LEVELS},
+        "adder_gains": {pair: (gain_a, gain_b) for pair in model.PAIRS},
+        "squarer": current,
         "tia_transimpedance": transimpedance, "outbuf_gain": follower,
         "trim_codes": np.array(model.TRIM_CODES, dtype=float),
         "trim_currents": np.array([(2 * code - 63) * unit for code in model.TRIM_CODES]),
@@ -63,6 +70,12 @@ def test_cross_k_known_answer_each_sign(k):
     assert model.cross_k(table) == pytest.approx(k, rel=1e-12)
 
 
+@pytest.mark.parametrize("pair", [(0.5, 1), (1, 0.5)])
+def test_cross_k_at_a_half_pair(pair):
+    table = product_table(25.0, offset=0.003, qx=0.7, pair=pair)
+    assert model.cross_k(table, pair) == pytest.approx(25.0, rel=1e-12)
+
+
 def test_cross_k_catches_a_factor_of_two():
     assert model.cross_k(product_table(12.5)) != pytest.approx(25.0, rel=0.1)
 
@@ -76,21 +89,49 @@ def test_cross_k_missing_point_fails():
 
 @pytest.mark.parametrize("gain_a, gain_b", [(-0.5, -0.4), (-0.4, -0.5), (0.3, -0.6)])
 def test_adder_gains_in_both_orders(gain_a, gain_b):
-    amplitude = 0.074
-    table = {(sa, sb): gain_a * sa * amplitude + gain_b * sb * amplitude + 0.01
+    amplitude_a, amplitude_b = 0.074, 0.037
+    table = {(sa, sb): gain_a * sa * amplitude_a + gain_b * sb * amplitude_b + 0.01
              for sa, sb in SIGNS}
-    assert model.adder_gains(table, amplitude) == pytest.approx((gain_a, gain_b), rel=1e-12)
+    assert model.adder_gains(table, amplitude_a, amplitude_b) == \
+        pytest.approx((gain_a, gain_b), rel=1e-12)
 
 
 def test_adder_gains_refuse_a_bad_amplitude():
     with pytest.raises(MeasureError):
-        model.adder_gains({key: 0.0 for key in SIGNS}, 0.0)
+        model.adder_gains({key: 0.0 for key in SIGNS}, 0.0, 0.074)
 
 
 def test_square_sum_is_the_product_of_the_differences():
     # v1p^2 + v1n^2 - v2p^2 - v2n^2 = 2 ga gb (xp - xn)(yp - yn)
-    drive = model.adder_drive(0.05, -0.03, -1.0, -1.0, -0.5, -0.5)
+    drive = model.adder_drive(0.05, -0.03, (-1.0, -1.0, -0.5), (-1.0, -1.0, -0.5))
     assert model.square_sum(drive) == pytest.approx(2 * 0.25 * (2 * 0.05) * (2 * -0.03))
+
+
+@pytest.mark.parametrize("level, expected", [(0.04, 0.5), (-0.04, -0.5)])
+def test_secant_of_each_sign(level, expected):
+    table = {level: 0.02, -level: -0.02, 0.0: 0.0}
+    assert model.secant(table, 0.04) == pytest.approx(expected)
+
+
+def test_secant_missing_level_fails():
+    with pytest.raises(MeasureError):
+        model.secant({0.04: 0.02, 0.0: 0.0}, 0.04)
+
+
+def test_compression_known_answer():
+    k0, cx, cy = 26.0, -3.0, -1.5
+    k = {pair: k0 * (1 + cx * (pair[0] * FS) ** 2 + cy * (pair[1] * FS) ** 2)
+         for pair in model.PAIRS}
+    found = model.compression(k[(1, 1)], k[(0.5, 1)], k[(1, 0.5)])
+    assert found == pytest.approx((k0, cx, cy), rel=1e-9)
+
+
+def test_compression_swapped_axes_swap_the_terms():
+    k0, cx, cy = 26.0, -3.0, -1.5
+    k = {pair: k0 * (1 + cx * (pair[0] * FS) ** 2 + cy * (pair[1] * FS) ** 2)
+         for pair in model.PAIRS}
+    found = model.compression(k[(1, 1)], k[(1, 0.5)], k[(0.5, 1)])
+    assert found == pytest.approx((k0, cy, cx), rel=1e-9)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
@@ -99,8 +140,24 @@ def test_fit_recovers_the_product_of_gains(sign):
     parameters, gains = model.fit(given)
     # K = 2 ga gb (gi (gp - 1))^2 ksq rt gf = 2 * 0.25 * 4 * 0.01 * 2000 * 0.9
     assert parameters["K"] == pytest.approx(sign * 36.0, rel=1e-9)
+    assert parameters["CX"] == pytest.approx(0.0, abs=1e-9)
+    assert parameters["CY"] == pytest.approx(0.0, abs=1e-9)
     assert gains["squarer_gain"] == pytest.approx(sign * 0.01, rel=1e-9)
     assert parameters["RANGE_RATIO"] == pytest.approx(2.0)
+
+
+def test_fit_finds_the_compression_of_a_squarer():
+    # i = k S (1 + c |S|), |S| = 2 ga gb (2 vx)(2 vy) = 2 vx vy for unit stages
+    cubic = -50.0
+    parameters, gains = model.fit(blocks(cubic=cubic))
+    # K(ax, ay) = K0 (1 + 2 c ax ay FS^2), which the fit splits between CX and CY
+    k0 = 36.0
+    full = k0 * (1 + 2 * cubic * FS * FS)
+    assert gains["k_full_scale"] == pytest.approx(full, rel=1e-9)
+    k_model = parameters["K"] * (1 + (parameters["CX"] + parameters["CY"]) * FS * FS)
+    assert k_model == pytest.approx(full, rel=1e-9)
+    assert parameters["CX"] == pytest.approx(parameters["CY"], rel=1e-9)
+    assert parameters["CX"] < 0
 
 
 def test_fit_catches_a_factor_of_two_in_one_block():
@@ -127,7 +184,7 @@ def test_fit_trim_weights_and_sign():
 
 def test_fit_missing_squarer_point_fails():
     given = blocks()
-    del given["squarer"][(0, 1)]
+    del given["squarer"][(0.5, -1)]
     with pytest.raises(MeasureError):
         model.fit(given)
 
@@ -137,6 +194,13 @@ def test_trim_weights_refuse_a_fractional_or_repeated_code():
         model.trim_weights([0, 1, 2, 4, 8, 16, 32.5], [0.0] * 7)
     with pytest.raises(MeasureError):
         model.trim_weights([0, 1, 1, 2, 4, 8, 16, 32], [0.0] * 8)
+
+
+def test_model_range_ratio_with_compression(tmp_path):
+    parameters = {key: 0.0 for key in model.MODEL_KEYS}
+    parameters.update(K=25.0, RANGE_RATIO=2.0, BW_HZ=500e6, CY=-3.0)
+    expected = 2.0 * (1 - 3.0 * 0.08 ** 2) / (1 - 3.0 * 0.04 ** 2)
+    assert model.model_range_ratio(parameters, tmp_path) == pytest.approx(expected, rel=1e-6)
 
 
 # ------------------------------------------------------------------
@@ -216,12 +280,13 @@ def test_fill_refuses_a_missing_or_unused_field():
 
 
 def test_values_brackets_negatives():
-    assert model.values([0.08, -0.08, 0]) == "0.08 (-0.08) 0"
+    assert model.values([0.08, -0.08, 0, -0.0]) == "0.08 (-0.08) 0 (-0)"
 
 
 def test_by_point_refuses_off_grid_and_repeated_points():
     with pytest.raises(MeasureError):
         model.by_point([0.05], [0.0], [1.0])
+    assert model.by_point([0.04], [-0.08], [1.0]) == {(0.5, -1): 1.0}
     with pytest.raises(MeasureError):
         model.by_point([0.08, 0.08], [0.0, 0.0], [1.0, 2.0])
 
@@ -269,11 +334,11 @@ def test_records_need_every_parameter(tmp_path):
 @pytest.mark.parametrize("k", [25.0, -15.0])
 def test_model_in_icarus_gives_its_k_back(tmp_path, k):
     parameters = {key: 0.0 for key in model.MODEL_KEYS}
-    parameters.update(K=k, RANGE_RATIO=2.0, BW_HZ=500e6, QX=0.5, OFFSET=0.001)
+    parameters.update(K=k, RANGE_RATIO=2.0, BW_HZ=500e6, QX=0.5, OFFSET=0.001, CX=-3.0)
     points = [(sx * FS, sy * FS, 0, 32) for sx, sy in model.POINTS]
     table = model.run_model(parameters, points, tmp_path)
     found = model.by_point(table["vx"], table["vy"], table["vout"])
-    assert model.cross_k(found) == pytest.approx(k, rel=1e-6)
+    assert model.cross_k(found) == pytest.approx(k * (1 - 3.0 * FS * FS), rel=1e-6)
     assert found[(0, 0)] == pytest.approx(0.001, rel=1e-6)
     assert found[(1, 0)] - found[(0, 0)] == pytest.approx(0.5 * FS * FS, rel=1e-6)
 
@@ -287,3 +352,14 @@ def test_records_write_surface_and_trim(tmp_path):
     assert corner == pytest.approx(25.0 * 6.4 + 1.0, rel=1e-4)
     assert trim.shape == (64, 2)
     assert np.all(np.diff(trim[:, 1]) > 0)
+    summary = model.read_parameters(tmp_path / "summary.txt")
+    assert summary["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_records_show_the_compression(tmp_path):
+    # The slope is K vx (1 + 3 CY vy^2); the least-squares K takes the mean of vy^2,
+    # FS^2 / 3, so the worst point, vy = FS, is off by 3 |CY| (2/3) FS^2 = 2.56 % at
+    # CY = -2, a little less on the 5 mV grid.
+    model.records(CASES / "compressed_params.txt", tmp_path)
+    summary = model.read_parameters(tmp_path / "summary.txt")
+    assert summary["nonlinearity_pct"] == pytest.approx(2.5, rel=0.05)

@@ -1,9 +1,8 @@
 rawmul_inamp model bench
 * ----------------------------------------------------------------------
-* inamp.sp    Input amplifier gain in both ranges, and response
+* inamp.sp    Input amplifier transfer in both ranges, and response
 * ----------------------------------------------------------------------
-* Fields between at signs are filled by benches/model.py. The high range
-* is taken over half the full-scale input.
+* Fields between at signs are filled by benches/model.py.
 
 .include benches/model/refs.inc
 
@@ -21,24 +20,36 @@ XAD2 vdd 0 nw out vb add2 rawmul_adder
 .control
 set wr_singlescale
 set wr_vecnames
+set appendwrite
+shell rm -f inamp.txt
 
-* standard range
-dc vin @amp@ -@amp@ -@amp@
-let dout = v(out) - v(vb)
-let gain = (dout[0] - dout[2]) / (2 * @amp@)
-let offset = dout[1]
-echo "inamp_gain = $&gain"
-echo "inamp_offset = $&offset"
-
-* high range
-alter vrng dc = @vdd@
-dc vin @half@ -@half@ -@half@
-let dout = v(out) - v(vb)
-let gain_high = (dout[0] - dout[2]) / (2 * @half@)
-echo "inamp_gain_high = $&gain_high"
+* standard range, then high range
+foreach level 0 @vdd@
+  alter vrng dc = $level
+  setplot new
+  set table = $curplot
+  compose drive values @inputs@
+  let npoints = length(drive)
+  let vout = vector(npoints)
+  let range = vector(npoints) * 0 + $level
+  let k = 0
+  while k < npoints
+    let value = drive[k]
+    alter vin dc = $&value
+    op
+    let point = v(out) - v(vb)
+    set result = $curplot
+    setplot $table
+    let vout[k] = {$result}.point
+    destroy $result
+    let k = k + 1
+  end
+  wrdata inamp.txt range drive vout
+end
 
 * response at zero input, standard range
 alter vrng dc = 0
+alter vin dc = 0
 alter vin acmag = 1
 ac dec 20 1e6 1e11
 let re = real(v(out))

@@ -1,6 +1,6 @@
 rawmul_polinv model bench
 * ----------------------------------------------------------------------
-* polinv.sp    Phase inverter gain and response
+* polinv.sp    Phase inverter transfer and response
 * ----------------------------------------------------------------------
 
 .include benches/model/refs.inc
@@ -17,13 +17,26 @@ XAD2 vdd 0 nw out vb add2 rawmul_adder
 set wr_singlescale
 set wr_vecnames
 
-dc vin @amp@ -@amp@ -@amp@
-let dout = v(out) - v(vb)
-let gain = (dout[0] - dout[2]) / (2 * @amp@)
-let offset = dout[1]
-echo "polinv_gain = $&gain"
-echo "polinv_offset = $&offset"
+setplot new
+set table = $curplot
+compose drive values @inputs@
+let npoints = length(drive)
+let vout = vector(npoints)
+let k = 0
+while k < npoints
+  let value = drive[k]
+  alter vin dc = $&value
+  op
+  let point = v(out) - v(vb)
+  set result = $curplot
+  setplot $table
+  let vout[k] = {$result}.point
+  destroy $result
+  let k = k + 1
+end
+wrdata polinv.txt drive vout
 
+alter vin dc = 0
 alter vin acmag = 1
 ac dec 20 1e6 1e11
 let re = real(v(out))
