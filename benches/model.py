@@ -262,7 +262,10 @@ def fit(blocks):
         "OFFSET": scale * current[(0, 0)],
         "TRIM_ZERO": scale * trim_zero,
         **{f"TRIM_BIT{bit}": scale * step for bit, step in enumerate(trim_bits)},
-        "RANGE_RATIO": blocks["inamp_gain_high"] / blocks["inamp_gain"][0.5],
+        # The high range's 40 mV leaves the Y amplifier at the swing that 80 mV
+        # gives in the standard range, so the stages after it compress as they
+        # do at full scale; the ratio is taken against the full-scale gain.
+        "RANGE_RATIO": blocks["inamp_gain_high"] / blocks["inamp_gain"][1],
         "BW_HZ": bandwidth(blocks["freq"], blocks["responses"]),
     }, gains
 

@@ -64,11 +64,7 @@ def transfer_curves(table, levels=TRANSFER_VX):
 
 def nonlinearity_curves(table, levels):
     """{vx: (vy, nonlinearity in %)} by measure.py's own dcsweep definition."""
-    errors_of = getattr(measure, "dcsweep_errors", None)
-    if errors_of is None:
-        raise PlotError("benches/measure.py has no dcsweep_errors(table), which the "
-                        "nonlinearity plot needs for the error of each point")
-    xs, ys, errors, _ = errors_of(table)
+    xs, ys, errors, _ = measure.dcsweep_errors(table)
     curves = {}
     for level in levels:
         rows = np.flatnonzero(np.abs(xs - level) <= measure.POINT_TOL)

@@ -80,12 +80,13 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - A finger 10 % short moves a merged width by 0.7 %, inside LVS's 1 %
      - fault not caught
      - the layout fault removes a whole finger
-     - fault on lvs of rawmul_core (not built yet, listed)
+     - fault on lvs of rawmul_core
    * - 10
      - A model that takes rawmul_core as one block follows a swap inside it
      - fault result arbitrary
-     - K is composed of block gains simulated one block at a time
-     - fault on model_k (not built yet, listed)
+     - K is composed of block gains simulated one block at a time, the adders and squarer
+       each alone, with the next stage as load
+     - fault on model_k (v1p and v2p exchanged inside rawmul_core, schematic and layout)
    * - 11
      - With unequal β, L carries 0.73 of the differential current
      - margin on headroom
@@ -132,9 +133,9 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - Adders mirrored in pairs have two centroids, so a gradient changes v1 and v2
        gains differently
      - layout
-     - the adders are to be split into halves in one common-centroid array with the
-       squarer
-     - layout of rawmul_core (not built yet, listed)
+     - each adder is split into halves in one common-centroid array with the squarer,
+       ABCD over DCBA
+     - layout of rawmul_core, DRC and LVS in signoff/rawmul_core.toml
    * - 18
      - Followers biased by one replica unit run at 23 µA at ss cold, so their pole falls
        to 85 MHz (scratch, ss_cold) and the bandwidth to 94 MHz (ac, ss_cold, an earlier

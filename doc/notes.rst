@@ -5,8 +5,9 @@ RAWMUL design notes
 Each note gives a failure met while the channel was designed, its cause and its fix. The
 attempts at a limit still missed are recorded at the end. Figures are from the schematic
 unless they say that they come from the extracted core (rawmul_core drawn by
-layout/rawmul_core.py and extracted by signoff, capacitance only); none is from the model.
-Each names its run in one of three ways.
+layout/rawmul_core.py and extracted by signoff, capacitance only). The model bench's
+figures compare the model, fitted from block simulations on the schematic, with the channel
+on the extracted core. Each figure names its run in one of three ways.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +268,20 @@ mismatch samples at tt the span ranges from 52.9 to 133.5 %, the worst trimmed o
 0.81 % and the untrimmed sigma 7.23 % of full scale (trim, tt, 20 samples). Power at tt rose
 to 11.72 mW (power, tt), under the limit but over the plan's 11.5 mW.
 
-21. DC nonlinearity
+21. Model K six per cent low
+============================
+
+The first fit of the model gave K 6.3 % below the channel's at tt (model, tt). Node by node,
+the squarer bench's TIA outputs matched the channel's within 0.1 %, so the squarer and the
+front end were right, and the TIA bench's transimpedance (1708 Ω) was low against the 1821 Ω
+that the squarer bench's own currents and outputs give. The TIA bench fed its input with an
+ideal current and the idle squarer on the node, so the squarer's output conductance took part
+of that current, while the squarer bench measures the current after that conductance, between
+the squarer and the TIA. The conductance was counted twice. The TIA bench now feeds its input
+with the ideal current alone, and the model's K is within 0.1 % of the channel's at tt (model,
+tt).
+
+22. DC nonlinearity
 ===================
 
 The limit is 3 % at every corner. The three attempts below were made at tt.

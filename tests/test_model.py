@@ -363,3 +363,12 @@ def test_records_show_the_compression(tmp_path):
     model.records(CASES / "compressed_params.txt", tmp_path)
     summary = model.read_parameters(tmp_path / "summary.txt")
     assert summary["nonlinearity_pct"] == pytest.approx(2.5, rel=0.05)
+
+
+def test_range_ratio_is_taken_against_the_full_scale_gain():
+    given = blocks()
+    given["inamp_gain"] = {1: -0.9, 0.5: -0.95}
+    given["polinv_gain"] = {1: -0.9, 0.5: -0.95}
+    given["inamp_gain_high"] = -1.9
+    parameters, _ = model.fit(given)
+    assert parameters["RANGE_RATIO"] == pytest.approx(1.9 / 0.9)

@@ -103,9 +103,12 @@ The commands below cover the project's work.
 | Command | What it does |
 |---|---|
 | `make` | draws the core (`make gds`), then runs `signoff run` on every configuration in signoff/ |
-| `make test` | installs the Python packages, runs the unit tests, draws the core, runs every configuration, then prints signoff/pending |
+| `make test` | installs the Python packages, runs the unit tests and the model's testbench, draws the core, runs every configuration, then prints signoff/pending |
 | `make gds` | runs layout/rawmul_core.py, which writes build/gds/rawmul_core.gds |
 | `make blocks` | block benches at tt, ss_cold and ff_hot and the short ones at four crossings, recorded in doc/blocks.md (over an hour on 8 cores; `run.py --benches` runs a subset) |
+| `make model-tb` | the real-number model's self-checking testbench in Icarus (MODEL_TB_PARAMS sets its parameters) |
+| `make records` | fits the model again at each corner and writes its linearity surface (33 × 33 points) and 64-code trim curve to build/model/CORNER/ |
+| `make plots` | the datasheet's plots in doc/, from the last whole `signoff run signoff/rawmul.toml`, the model records and the step bench on the schematic |
 
 `.ci/run` calls `make test`.
 
@@ -113,9 +116,9 @@ The commands below cover the project's work.
 
 `signoff` is the project's sign-off and a required tool; its last line is the verdict, and only
 SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on the pending list).
-ngspice 45, Magic, Netgen, KLayout with its Python module klayout.db (in $PYTHON_EXE), Python 3
-with NumPy and pytest (installed by `make test` from requirements.txt) and the SKY130 kit under
-PDK_ROOT are needed too.
+ngspice 45, Magic, Netgen, KLayout with its Python module klayout.db (in $PYTHON_EXE), Icarus
+Verilog (iverilog and vvp), Python 3 with NumPy, pytest and Matplotlib (installed by `make test`
+from requirements.txt) and the SKY130 kit under PDK_ROOT are needed too.
 
 ## 4. Files
 
@@ -125,8 +128,10 @@ The tree is laid out as below.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and rawmul.spice, the channel |
 | layout/ | rawmul_core.py, the core's klayout.db script, and plot_core.py, its picture |
-| benches/ | the channel's ngspice decks, the core's deck, their fixture, and measure.py, which computes each figure |
+| benches/ | the channel's ngspice decks, the core's deck, their fixture, measure.py, which computes each figure, model.py, the model bench, and plots.py, the datasheet's plots |
+| benches/model/ | the model bench's block decks, each block alone with its next stage as load |
 | benches/blocks/ | block benches and run.py, their corner runner |
+| model/ | rawmul_model.sv, the real-number model, its testbench and the runner that the model bench and records use |
 | signoff/ | the sign-off configurations (rawmul.toml, kind models, and rawmul_core.toml, kind analog), the locked limits and the pending list |
 | tests/ | tests of the measurement code, their cases and the planted faults |
-| doc/ | the design review table, design notes, the block record and the core's picture |
+| doc/ | the datasheet and its plots, the design review table, design notes, the block record and the core's picture |
