@@ -279,7 +279,12 @@ ideal current and the idle squarer on the node, so the squarer's output conducta
 of that current, while the squarer bench measures the current after that conductance, between
 the squarer and the TIA. The conductance was counted twice. The TIA bench now feeds its input
 with the ideal current alone, and the model's K is within 0.1 % of the channel's at tt (model,
-tt).
+tt). The trim DAC's bench had the opposite fault: it measured the DAC's current straight into
+the TIAs, while in the channel the idle squarer on L and R takes part of it, so the model's
+trim steps were 7 % larger than the channel's (trim curve of the model against the trim
+bench's codes, tt). The DAC bench now has the idle squarer on its nodes and measures the
+current where it enters the TIAs, and the model's output at code 32 and zero input is within
+2 µV of the channel's at tt (model, tt).
 
 22. DC nonlinearity
 ===================

@@ -2,6 +2,9 @@ rawmul_trimdac model bench
 * ----------------------------------------------------------------------
 * trimdac.sp    DAC output current at code 0, each bit alone, and 63
 * ----------------------------------------------------------------------
+* The DAC shares L and R with the squarer, whose output conductance takes
+* part of its current, so the current is taken where it enters the TIAs,
+* with the idle squarer on the nodes.
 
 .include benches/model/refs.inc
 
@@ -19,6 +22,7 @@ RT2  s2 t2 1k
 RT3  s3 t3 1k
 RT4  s4 t4 1k
 RT5  s5 t5 1k
+XSQ  vdd 0 nw vb vb vb vb dl dr rawmul_squarer
 VAL  dl tl dc 0
 VAR  dr tr dc 0
 
