@@ -58,6 +58,8 @@ records: gds
 	  signoff sim signoff/rawmul.toml model --corner $$corner; \
 	  $(PYTHON) benches/model.py records \
 	    build/signoff/rawmul.sim.model/spec/model/$$corner/model_params.txt build/model/$$corner; \
+	  cp build/signoff/rawmul.sim.model/spec/model/$$corner/model_params.txt \
+	    build/signoff/rawmul.sim.model/spec/model/$$corner/command.log build/model/$$corner/; \
 	done
 
 # datasheet plots from the last whole sign-off run, the model records and
@@ -66,7 +68,7 @@ plots: deps records
 	$(PYTHON) benches/blocks/run.py --benches step $(CORNERS) > build/step.md
 	$(PYTHON) benches/plots.py --spec build/signoff/rawmul/spec --blocks build/blocks \
 	  --model build/model --out doc \
-	  --run "signoff run signoff/rawmul.toml at $$(git rev-parse --short HEAD)" \
+	  --run "the last signoff run signoff/rawmul.toml in build/, tree at $$(git rev-parse --short HEAD)" \
 	  --model-run "make records at $$(git rev-parse --short HEAD)"
 
 clean:

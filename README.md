@@ -45,13 +45,17 @@ after `make gds`.
 
 The table below gives the channel's figures at the three sign-off corners, in the standard
 range and at trim code 32 unless the row says otherwise. The extracted figures come from the
-whole `signoff run signoff/rawmul.toml` that `.ci/run` makes at commit 632c115, with
-rawmul_core drawn and extracted (capacitance only) and every other block on the schematic.
+whole `signoff run signoff/rawmul.toml` at commit ca4d24e (the circuit is the same as at
+632c115, whose CI run gave the same figures), with rawmul_core drawn and extracted
+(capacitance only) and every other block on the schematic.
 The schematic figures of the rows that the specification sets on the extracted core come
 from `signoff sim signoff/rawmul.toml BENCH --corner CORNER --schematic` at the same commit.
 The schematic dc_nonlinearity would come from the whole-channel netlist of the
 linearity_channel block bench, which timed out on a loaded machine and was not run again.
-No figure comes from the model, which is not built.
+The model rows come from `make records` at commit ce2bae3, which runs the model bench at each
+corner: the model, fitted from block simulations on the schematic, against the channel with
+the extracted core. The datasheet, doc/datasheet.rst, gives every figure with its run, the
+model's parameters at each corner and the typical curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -72,7 +76,8 @@ No figure comes from the model, which is not built.
 | startup | at most 1000 ns | 104 ns | 136 ns | 751 ns | startup, extracted | met |
 | trim_span, project row | 80 to 126 % | 98.1 % | 85.0 % | 122.2 % | trim, extracted, nominal | met |
 | core_nonlinearity, project row of rawmul_core | at most 1.7 % | 2.46 % | 7.11 % | 0.16 % | core, extracted core alone | missed at tt and ss_cold |
-| model_k | at most 5 % | | | | model | not built |
+| model_k, model K against the channel's | at most 5 % | 0.08 % | 0.56 % | 0.15 % | model | met |
+| DC nonlinearity of the model's surface | reported | 4.34 % | 3.07 % | 0.74 % | model records | reported |
 | thd_stretch | at most 0.3 % | 0.528 % | | | thd, extracted | missed (stretch) |
 | bandwidth_stretch | at least 300 MHz | 515 MHz | | | ac, extracted | met (stretch) |
 
@@ -82,9 +87,11 @@ span itself (52.9 to 133.5 % over the 20 samples), and the narrowest sample stil
 3.5 sigma by a ratio of 1.05. Sigma was simulated at tt alone, as the lock sets it.
 rawmul_core is clean in Magic's and the kit's KLayout DRC, matched by netgen LVS (80
 devices) and extracted with 2312 fF of wiring; the layout fault (one squarer NMOS finger
-fewer) fails LVS, and both circuit faults are caught.
+fewer) fails LVS, and the three circuit faults are caught: the squarer's outputs exchanged
+(function_tt), the range control inverted (range_ratio) and v1p and v2p exchanged inside the
+core, which moves the channel's K but no block's (model_k).
 
-Rows still missed, parts not built yet and faults not planted yet are listed in
+Rows still missed and parts not built yet are listed in
 signoff/pending, which CI prints. The block benches' record of the linearity budget by stage,
 the output noise by device, the square term, level shift, TIA loop gain, L and R excursion,
 Vds margins, poles and the well bias at each corner, and of the short benches at four
@@ -133,5 +140,5 @@ The tree is laid out as below.
 | benches/blocks/ | block benches and run.py, their corner runner |
 | model/ | rawmul_model.sv, the real-number model, its testbench and the runner that the model bench and records use |
 | signoff/ | the sign-off configurations (rawmul.toml, kind models, and rawmul_core.toml, kind analog), the locked limits and the pending list |
-| tests/ | tests of the measurement code, their cases and the planted faults |
+| tests/ | tests of the measurement, model-fitting and plot code, their cases and the planted faults |
 | doc/ | the datasheet and its plots, the design review table, design notes, the block record and the core's picture |
