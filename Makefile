@@ -47,7 +47,7 @@ gds:
 # real-number model testbench, with -Prawmul_model_tb.NAME=VALUE overrides in MODEL_TB_PARAMS
 model-tb:
 	@mkdir -p build/model_tb
-	iverilog -g2012 $(MODEL_TB_PARAMS) -o build/model_tb/rawmul_model_tb.vvp \
+	iverilog -g2012 -I model $(MODEL_TB_PARAMS) -o build/model_tb/rawmul_model_tb.vvp \
 	  model/rawmul_model.sv model/rawmul_model_tb.sv
 	vvp -n build/model_tb/rawmul_model_tb.vvp
 

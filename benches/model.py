@@ -472,18 +472,23 @@ def run_blocks(directory, header, netlist, vdd):
 # Model runs in Icarus
 # ------------------------------------------------------------------
 
-def run_model(parameters, points, directory, name="model"):
-    """vout of the model at (vx, vy, range, code) points, and their faults."""
+def compile_model(top, source, parameters, binary):
+    """iverilog of the model under one of its wrappers, with the parameters set."""
     for tool in ["iverilog", "vvp"]:
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not on PATH")
-    binary = os.path.join(directory, name + ".vvp")
-    command = ["iverilog", "-g2012", "-o", binary]
-    command += [f"-Prawmul_model_run.{key}={value:.12g}" for key, value in parameters.items()]
-    command += [MODEL, RUNNER]
+    command = ["iverilog", "-g2012", "-I", os.path.dirname(MODEL), "-o", binary]
+    command += [f"-P{top}.{key}={value:.12g}" for key, value in parameters.items()]
+    command += [MODEL, source]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
-        raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
+        raise MeasureError(f"iverilog failed on {top}: {result.stderr.strip()}")
+
+
+def run_model(parameters, points, directory, name="model"):
+    """vout of the model at (vx, vy, range, code) points, and their faults."""
+    binary = os.path.join(directory, name + ".vvp")
+    compile_model("rawmul_model_run", RUNNER, parameters, binary)
     source = os.path.join(directory, name + "_points.txt")
     target = os.path.join(directory, name + "_out.txt")
     with open(source, "w", encoding="utf-8") as handle:
@@ -515,12 +520,7 @@ def model_range_ratio(parameters, directory):
 def run_testbench(parameters, directory):
     """The model's self-checking testbench with this corner's parameters."""
     binary = os.path.join(directory, "testbench.vvp")
-    command = ["iverilog", "-g2012", "-o", binary]
-    command += [f"-Prawmul_model_tb.{key}={value:.12g}" for key, value in parameters.items()]
-    command += [MODEL, TESTBENCH]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed on the testbench: {result.stderr.strip()}")
+    compile_model("rawmul_model_tb", TESTBENCH, parameters, binary)
     result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
     with open(os.path.join(directory, "testbench.log"), "w", encoding="utf-8") as handle:
         handle.write(result.stdout + result.stderr)

@@ -7,25 +7,9 @@
 
 `timescale 1ps / 1fs
 
-module rawmul_model #(
-  parameter real K           = 25.0,    // V/V^2 at zero input, standard range
-  parameter real CX          = 0.0,     // 1/V^2, compression of K with vx
-  parameter real CY          = 0.0,     // 1/V^2, compression of K with vy
-  parameter real QX          = 0.0,     // 1/V
-  parameter real QY          = 0.0,     // 1/V
-  parameter real OFFSET      = 0.0,     // V, trim DAC excluded
-  parameter real TRIM_ZERO   = -0.079,  // V, DAC output at code 0
-  parameter real TRIM_BIT0   = 0.0025,  // V, DAC output step of each bit
-  parameter real TRIM_BIT1   = 0.0050,
-  parameter real TRIM_BIT2   = 0.0100,
-  parameter real TRIM_BIT3   = 0.0200,
-  parameter real TRIM_BIT4   = 0.0400,
-  parameter real TRIM_BIT5   = 0.0800,
-  parameter real RANGE_RATIO = 2.0,     // vy gain, high range over standard
-  parameter real BW_HZ       = 500.0e6,
-  parameter real VX_MAX      = 0.080,   // V, input range of either input
-  parameter real STEP_PS     = 10.0
-) (
+`include "rawmul_model.svh"
+
+module rawmul_model #(`RAWMUL_MODEL_PARAMETERS) (
   input  real        vx,
   input  real        vy,
   input  logic       range_high,

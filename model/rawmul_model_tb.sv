@@ -4,25 +4,9 @@
 
 `timescale 1ps / 1fs
 
-module rawmul_model_tb #(
-  parameter real K           = 25.0,
-  parameter real CX          = 0.0,
-  parameter real CY          = 0.0,
-  parameter real QX          = 0.0,
-  parameter real QY          = 0.0,
-  parameter real OFFSET      = 0.0,
-  parameter real TRIM_ZERO   = -0.079,
-  parameter real TRIM_BIT0   = 0.0025,
-  parameter real TRIM_BIT1   = 0.0050,
-  parameter real TRIM_BIT2   = 0.0100,
-  parameter real TRIM_BIT3   = 0.0200,
-  parameter real TRIM_BIT4   = 0.0400,
-  parameter real TRIM_BIT5   = 0.0800,
-  parameter real RANGE_RATIO = 2.0,
-  parameter real BW_HZ       = 500.0e6,
-  parameter real VX_MAX      = 0.080,
-  parameter real STEP_PS     = 10.0
-);
+`include "rawmul_model.svh"
+
+module rawmul_model_tb #(`RAWMUL_MODEL_PARAMETERS);
 
   // ====================================================================
   // Stimulus levels and tolerances
@@ -52,25 +36,7 @@ module rawmul_model_tb #(
   int  settle_steps;
   real tau_ps;
 
-  rawmul_model #(
-    .K           (K),
-    .CX          (CX),
-    .CY          (CY),
-    .QX          (QX),
-    .QY          (QY),
-    .OFFSET      (OFFSET),
-    .TRIM_ZERO   (TRIM_ZERO),
-    .TRIM_BIT0   (TRIM_BIT0),
-    .TRIM_BIT1   (TRIM_BIT1),
-    .TRIM_BIT2   (TRIM_BIT2),
-    .TRIM_BIT3   (TRIM_BIT3),
-    .TRIM_BIT4   (TRIM_BIT4),
-    .TRIM_BIT5   (TRIM_BIT5),
-    .RANGE_RATIO (RANGE_RATIO),
-    .BW_HZ       (BW_HZ),
-    .VX_MAX      (VX_MAX),
-    .STEP_PS     (STEP_PS)
-  ) dut (
+  rawmul_model #(`RAWMUL_MODEL_OVERRIDES) dut (
     .vx         (vx),
     .vy         (vy),
     .range_high (range_high),
