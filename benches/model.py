@@ -365,15 +365,9 @@ def point_lists(points):
             values(sy * FULL_SCALE for _, sy in points))
 
 
-def transfer(path, columns=("drive", "vout"), select=None):
-    """{input: output} of a block's table, optionally of the rows select(row) keeps."""
-    table = read_table(path, list(columns) + ([] if select is None else [select[0]]))
-    found = {}
-    for index, (drive, vout) in enumerate(zip(table[columns[0]], table[columns[1]])):
-        if select is not None and not select[1](table[select[0]][index]):
-            continue
-        found[float(drive)] = float(vout)
-    return found
+def transfer(drive, vout):
+    """{input: output} of a block's sweep."""
+    return {float(level): float(value) for level, value in zip(drive, vout)}
 
 
 def run_blocks(directory, header, netlist, vdd):
@@ -381,16 +375,18 @@ def run_blocks(directory, header, netlist, vdd):
     blocks = {}
     inputs = [sign * level * FULL_SCALE for level in LEVELS for sign in (1, -1)] + [0.0]
     simulate("inamp", {"inputs": values(inputs), "vdd": vdd}, directory, header, netlist)
-    path = os.path.join(directory, "inamp.txt")
-    standard = transfer(path, select=("range", lambda value: value == 0))
-    high = transfer(path, select=("range", lambda value: value > 0))
+    table = read_table(os.path.join(directory, "inamp.txt"), ["range", "drive", "vout"])
+    low = table["range"] == 0
+    standard = transfer(table["drive"][low], table["vout"][low])
+    high = transfer(table["drive"][~low], table["vout"][~low])
     blocks["inamp_gain"] = {level: secant(standard, level * FULL_SCALE) for level in LEVELS}
     blocks["inamp_gain_high"] = secant(high, 0.5 * FULL_SCALE)
     swings = {level: abs(blocks["inamp_gain"][level]) * level * FULL_SCALE for level in LEVELS}
 
     inputs = [sign * swings[level] for level in LEVELS for sign in (1, -1)] + [0.0]
     simulate("polinv", {"inputs": values(inputs)}, directory, header, netlist)
-    table = transfer(os.path.join(directory, "polinv.txt"))
+    table = read_table(os.path.join(directory, "polinv.txt"), ["drive", "vout"])
+    table = transfer(table["drive"], table["vout"])
     blocks["polinv_gain"] = {level: secant(table, swings[level]) for level in LEVELS}
 
     # adders at the x and y swings of each pair, four signs a pair

@@ -395,6 +395,16 @@ class Parser(argparse.ArgumentParser):
         raise PlotError(message)
 
 
+DRAW = {
+    "dc_transfer":        plot_dc_transfer,
+    "nonlinearity":       plot_nonlinearity,
+    "frequency_response": plot_frequency_response,
+    "thd_spectrum":       plot_thd_spectrum,
+    "step_response":      plot_step_response,
+    "trim_curve":         plot_trim_curve,
+}
+
+
 def main(argv=None):
     parser = Parser(prog="plots.py", description="Write the datasheet plots from bench data.")
     parser.add_argument("--run", required=True,
@@ -438,7 +448,7 @@ def main(argv=None):
         for plot in plots:
             extra = [levels] if plot in ("dc_transfer", "nonlinearity") else []
             extra += [corners[plot]] if plot in MULTI_CORNER else []
-            fig = globals()["plot_" + plot](paths, notes, *extra)
+            fig = DRAW[plot](paths, notes, *extra)
             print(save(fig, args.out, plot))
     except (PlotError, MeasureError) as error:
         reason = str(error)

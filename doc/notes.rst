@@ -281,10 +281,18 @@ the squarer and the TIA. The conductance was counted twice. The TIA bench now fe
 with the ideal current alone, and the model's K is within 0.1 % of the channel's at tt (model,
 tt). The trim DAC's bench had the opposite fault: it measured the DAC's current straight into
 the TIAs, while in the channel the idle squarer on L and R takes part of it, so the model's
-trim steps were 7 % larger than the channel's (trim curve of the model against the trim
-bench's codes, tt). The DAC bench now has the idle squarer on its nodes and measures the
+trim steps were 7 % larger than the channel's (``make records`` at commit 507d7c3 against
+the trim bench's codes in the whole signoff run at ca4d24e, tt). The DAC bench now has the idle squarer on its nodes and measures the
 current where it enters the TIAs, and the model's output at code 32 and zero input is within
 2 µV of the channel's at tt (model, tt).
+
+The model's range ratio first came from the input amplifier's high-range gain at 40 mV over
+its standard gain at 40 mV, and read 1.900 against the channel's 1.940 at ss cold (model,
+ss_cold). The high range's 40 mV leaves the amplifier at the swing that 80 mV gives in the
+standard range, so the later stages' compression, which CY already holds, was counted again.
+The ratio is now taken against the standard gain at 80 mV, and the model reads 2.057, 1.920
+and 2.038 against the channel's 2.057, 1.940 and 2.037 at tt, ss cold and ff hot (model, each
+corner).
 
 22. DC nonlinearity
 ===================
