@@ -9,13 +9,12 @@ RAWMUL core current-mode DC nonlinearity bench
 * written as a voltage across 2.2 kohm, the TIA's Rf.
 
 .include spice/rawmul_vcgen.spice
-.include spice/rawmul_wellbias.spice
 .include spice/rawmul_core.spice
 .param vdd0={vdd}
 
 Vdd vdd 0 dc {vdd}
 XVC vdd 0 nw vc rawmul_vcgen
-XWB vdd 0 vc nw rawmul_wellbias
+Vnw nw vdd dc 0
 Evcb vcb 0 vc 0 1
 
 * sweep sources

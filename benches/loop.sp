@@ -21,10 +21,10 @@ Vlow low 0 dc 0
 Vhigh high 0 dc {vdd}
 
 XVC   vdd 0 nw vc rawmul_vcgen
-XWB   vdd 0 vc nw rawmul_wellbias
+Vnw   nw vdd dc 0
 XBIAS vdd 0 nw vc nb pb nls rawmul_bias
-XINX  vdd 0 nw x xn low rawmul_inamp
-XINY  vdd 0 nw y yn low rawmul_inamp
+XINX  vdd 0 nw x xn rawmul_inamp
+XINY  vdd 0 nw y yn low rawmul_inamp_range
 XPOLX vdd 0 nw xn xp rawmul_polinv
 XPOLY vdd 0 nw yn yp rawmul_polinv
 XCORE vdd 0 nw xp xn yp yn l r rawmul_core

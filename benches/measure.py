@@ -12,6 +12,7 @@ import sys
 import numpy as np
 
 FULL_SCALE    = 0.08      # V, corner input about VC
+HIGH_RANGE_FULL_SCALE = 0.04   # V, vY corner input in the high range
 RANGE_INPUT   = 0.04      # V, vy of the range bench
 POINT_TOL     = 1e-4      # V, match of a row to a bias point
 BAND_LOW      = 1e3       # Hz, noise band
@@ -121,10 +122,11 @@ def row_at(table, target, label):
     return hits[0]
 
 
-def full_scale(table):
-    """V(0, 0) and FS = V(+80, +80) - V(0, 0) from a vx vy vout table."""
+def full_scale(table, y_full=FULL_SCALE):
+    """V(0, 0) and FS = V(+80, +y_full) - V(0, 0) from a vx vy vout table."""
     zero = table["vout"][row_at(table, {"vx": 0.0, "vy": 0.0}, "(0, 0)")]
-    top = table["vout"][row_at(table, {"vx": FULL_SCALE, "vy": FULL_SCALE}, "(+0.08, +0.08)")]
+    top = table["vout"][row_at(table, {"vx": FULL_SCALE, "vy": y_full},
+                               f"(+0.08, {y_full:+.2f})")]
     fs = top - zero
     if fs == 0:
         raise MeasureError("FS is zero")
@@ -167,20 +169,30 @@ def crossing_fraction(values, index, level):
 # Figures per bench
 # ------------------------------------------------------------------
 
-def quadrant_figures(table):
-    zero, fs = full_scale(table)
+def quadrant_figures(table, y_full=FULL_SCALE):
+    zero, fs = full_scale(table, y_full)
     worst = 0.0
     for sx in (1, -1):
         for sy in (1, -1):
-            label = f"({sx * FULL_SCALE:+.2f}, {sy * FULL_SCALE:+.2f})"
+            label = f"({sx * FULL_SCALE:+.2f}, {sy * y_full:+.2f})"
             value = table["vout"][row_at(table, {"vx": sx * FULL_SCALE,
-                                                 "vy": sy * FULL_SCALE}, label)]
+                                                 "vy": sy * y_full}, label)]
             worst = max(worst, abs(sx * sy * (value - zero) - abs(fs)))
     return {
         "quadrant_error_pct": 100 * worst / abs(fs),
         "fs_mv":              1000 * fs,
         "offset_mv":          1000 * zero,
     }
+
+
+def high_range_quadrant_figures(table):
+    """Quadrant figures with vY at +-40 mV, the high range's full scale,
+    and the output that follows vX alone at vY = 0."""
+    figures = quadrant_figures(table, y_full=HIGH_RANGE_FULL_SCALE)
+    plus = table["vout"][row_at(table, {"vx": FULL_SCALE, "vy": 0.0}, "(+0.08, 0)")]
+    minus = table["vout"][row_at(table, {"vx": -FULL_SCALE, "vy": 0.0}, "(-0.08, 0)")]
+    figures["x_feedthrough_pct"] = 100 * abs(plus - minus) / 2 / (figures["fs_mv"] / 1000)
+    return figures
 
 
 def dcsweep_errors(table):
@@ -480,6 +492,7 @@ XY_OUT = ("vx", "vy", "vout")
 
 BENCHES = {
     "quadrants": (quadrant_figures, [("quadrants.txt", XY_OUT)]),
+    "quadrants_high": (high_range_quadrant_figures, [("quadrants_high.txt", XY_OUT)]),
     "dcsweep":   (dcsweep_figures,  [("dcsweep.txt", XY_OUT)]),
     "thd":       (thd_figures,      [("thd.txt", ("time", "vout"))]),
     "ac":        (ac_figures,       [("ac.txt", ("freq", "mag"))]),

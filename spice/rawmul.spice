@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------
 
 .include spice/rawmul_vcgen.spice
-.include spice/rawmul_wellbias.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_inamp.spice
+.include spice/rawmul_inamp_range.spice
 .include spice/rawmul_polinv.spice
 .include spice/rawmul_adder.spice
 .include spice/rawmul_squarer.spice
@@ -16,24 +16,23 @@
 
 .subckt rawmul VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 
-* references, n-well bias of the inverters
-XVC   VDD VSS NW VC rawmul_vcgen
-XWB   VDD VSS VC NW rawmul_wellbias
-XBIAS VDD VSS NW VC NB PB NLS rawmul_bias
+* references; every n-well is strapped to VDD
+XVC   VDD VSS VDD VC rawmul_vcgen
+XBIAS VDD VSS VDD VC NB PB NLS rawmul_bias
 
-* front end, the X amplifier stays in the standard range
-XINX  VDD VSS NW X XN VSS rawmul_inamp
-XINY  VDD VSS NW Y YN RANGE rawmul_inamp
-XPOLX VDD VSS NW XN XP rawmul_polinv
-XPOLY VDD VSS NW YN YP rawmul_polinv
+* front end, the range switch is on Y alone
+XINX  VDD VSS VDD X XN rawmul_inamp
+XINY  VDD VSS VDD Y YN RANGE rawmul_inamp_range
+XPOLX VDD VSS VDD XN XP rawmul_polinv
+XPOLY VDD VSS VDD YN YP rawmul_polinv
 
 * multiplier core and offset trim
-XCORE VDD VSS NW XP XN YP YN L R rawmul_core
-XDAC  VDD VSS NW VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
+XCORE VDD VSS VDD XP XN YP YN L R rawmul_core
+XDAC  VDD VSS VDD VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
 
 * current to voltage, current into L lowers OUTN
-XTIAL VDD VSS NW L OUTL OUTL NLS rawmul_tia
-XTIAR VDD VSS NW R OUTR OUTR NLS rawmul_tia
+XTIAL VDD VSS VDD L OUTL OUTL NLS rawmul_tia
+XTIAR VDD VSS VDD R OUTR OUTR NLS rawmul_tia
 
 * output followers
 XBUFN VDD VSS OUTL OUTN PB rawmul_outbuf

@@ -12,7 +12,6 @@ rawmul_bias block bench
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_vcgen.spice
-.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
 * supplies ramp from zero in 100 ns, each block on its own rail
@@ -23,7 +22,7 @@ VDDR vddr 0 pwl(0 0 100n {vsupply})
 
 * artificial ground, the channel's own block
 XVC  vddr 0 nw vc rawmul_vcgen
-XWB  vddr 0 vc nw rawmul_wellbias
+Vnw  nw vddr dc 0
 
 * device under test, DAC reference load of four W=2 L=2 gates
 XBIAS vddb 0 nw vc nb pb nls rawmul_bias

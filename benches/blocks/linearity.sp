@@ -29,7 +29,7 @@ Vy vy 0 dc 0
 * Squarer alone, ideal v1 and v2 of the adders at unity
 * ----------------------------------------------------------------------
 XSVC vdd 0 snw svc rawmul_vcgen
-XSWB vdd 0 svc snw rawmul_wellbias
+Vsnw snw vdd dc 0
 ESVB svb 0 svc 0 1
 ES1P s1p svb vol='(v(vx) + v(vy))/2'
 ES1N s1n svb vol='-(v(vx) + v(vy))/2'
@@ -43,7 +43,7 @@ VSR  sr svb dc 0
 * Adders and squarer, ideal xp, xn, yp, yn, L and R held
 * ----------------------------------------------------------------------
 XCVC vdd 0 cnw cvc rawmul_vcgen
-XCWB vdd 0 cvc cnw rawmul_wellbias
+Vcnw cnw vdd dc 0
 ECVB cvb 0 cvc 0 1
 ECXP cxp cvb vx 0 1
 ECXN cxn cvb vx 0 -1

@@ -25,7 +25,7 @@ Vy vy 0 dc 0
 * Core to followers, ideal xp, xn, yp, yn, trim code 32
 * ----------------------------------------------------------------------
 XBVC  vdd 0 bnw bvc rawmul_vcgen
-XBWB  vdd 0 bvc bnw rawmul_wellbias
+Vbnw  bnw vdd dc 0
 XBREF vdd 0 bnw bref rawmul_vcgen
 EBVB  bvb 0 bref 0 1
 XBBI  vdd 0 bnw bvc bnb bpb bnls rawmul_bias

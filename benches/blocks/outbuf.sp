@@ -11,7 +11,6 @@ rawmul_outbuf block bench
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_vcgen.spice
-.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
 VDD  vdd  0 {vsupply}
@@ -19,7 +18,7 @@ VDDB vddb 0 {vsupply}
 
 * artificial ground, the channel's own block
 XVC  vdd 0 nw vc rawmul_vcgen
-XWB  vdd 0 vc nw rawmul_wellbias
+Vnw  nw vdd dc 0
 XBIAS vdd 0 nw vc nb pb nls rawmul_bias
 
 * TIA output stand-in at VC - delta_ls, delta_ls = (Rf/RLS)(VDD - VC);

@@ -12,7 +12,6 @@ rawmul_tia block bench
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_vcgen.spice
-.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
 * supplies, TIA on its own rail for the power figure
@@ -21,7 +20,7 @@ VDDT vddt 0 {vsupply}
 
 * artificial ground, the channel's own block
 XVC  vdd 0 nw vc rawmul_vcgen
-XWB  vdd 0 vc nw rawmul_wellbias
+Vnw  nw vdd dc 0
 
 * bias, and the squarer's two inverters on L as its load, gates at VC
 XBIAS vdd 0 nw vc nb pb nls rawmul_bias

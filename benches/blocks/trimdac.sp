@@ -12,7 +12,6 @@ trimdac block bench
 
 .include spice/rawmul_trimdac.spice
 .include spice/rawmul_vcgen.spice
-.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
 * ----------------------------------------------------------------------
@@ -22,7 +21,7 @@ VDD VDD 0 {supply}
 
 * VC from the channel's own block, buffered so the DAC does not load it
 XVC   VDD 0  NW VC rawmul_vcgen
-XWB   VDD 0  VC NW rawmul_wellbias
+Vnw   NW VDD dc 0
 EVC   VCB 0  VC 0 1
 
 * NB, 2 uA at tt into a copy of the rawmul_bias diode, biases the reference servos
