@@ -220,7 +220,7 @@ def stages(blocks, pair):
     """Front-end and adder gains of the x and y paths at an amplitude pair."""
     ax, ay = pair
     gain_a, gain_b = blocks["adder_gains"][pair]
-    return ((blocks["inamp_gain"][ax], blocks["polinv_gain"][ax], gain_a),
+    return ((blocks["inamp_gain_x"][ax], blocks["polinv_gain_x"][ax], gain_a),
             (blocks["inamp_gain"][ay], blocks["polinv_gain"][ay], gain_b))
 
 
@@ -228,7 +228,8 @@ def fit(blocks):
     """Model parameters from the block results.
 
     blocks holds, by amplitude in units of full scale, inamp_gain and
-    polinv_gain; inamp_gain_high at one half; adder_gains by amplitude
+    polinv_gain of the y path and inamp_gain_x and polinv_gain_x of the x
+    path; inamp_gain_high at one half; adder_gains by amplitude
     pair; squarer (current by point); tia_transimpedance, outbuf_gain,
     trim_codes, trim_currents, freq and responses.
     """
@@ -245,8 +246,9 @@ def fit(blocks):
         squarer = squarer_gain(current, square, pair)
         products[pair] = compose_k(stage_x, stage_y, squarer, transimpedance, follower)
         if pair == (1, 1):
-            gains = dict(zip(["inamp_gain", "polinv_gain", "adder_gain_a"], stage_x))
-            gains.update(adder_gain_b=stage_y[2], squarer_gain=squarer,
+            gains = dict(zip(["inamp_gain_x", "polinv_gain_x", "adder_gain_a"], stage_x))
+            gains.update(inamp_gain=stage_y[0], polinv_gain=stage_y[1],
+                         adder_gain_b=stage_y[2], squarer_gain=squarer,
                          tia_transimpedance=transimpedance, outbuf_gain=follower,
                          k_full_scale=products[pair])
     k_zero, cubic_x, cubic_y = compression(products[(1, 1)], products[(0.5, 1)],
@@ -375,22 +377,33 @@ def run_blocks(directory, header, netlist, vdd):
     blocks = {}
     inputs = [sign * level * FULL_SCALE for level in LEVELS for sign in (1, -1)] + [0.0]
     simulate("inamp", {"inputs": values(inputs), "vdd": vdd}, directory, header, netlist)
-    table = read_table(os.path.join(directory, "inamp.txt"), ["range", "drive", "vout"])
+    table = read_table(os.path.join(directory, "inamp.txt"),
+                       ["range", "drive", "vout", "voutx"])
     low = table["range"] == 0
     standard = transfer(table["drive"][low], table["vout"][low])
     high = transfer(table["drive"][~low], table["vout"][~low])
+    standard_x = transfer(table["drive"][low], table["voutx"][low])
     blocks["inamp_gain"] = {level: secant(standard, level * FULL_SCALE) for level in LEVELS}
+    blocks["inamp_gain_x"] = {level: secant(standard_x, level * FULL_SCALE) for level in LEVELS}
     blocks["inamp_gain_high"] = secant(high, 0.5 * FULL_SCALE)
     swings = {level: abs(blocks["inamp_gain"][level]) * level * FULL_SCALE for level in LEVELS}
+    swings_x = {level: abs(blocks["inamp_gain_x"][level]) * level * FULL_SCALE
+                for level in LEVELS}
 
-    inputs = [sign * swings[level] for level in LEVELS for sign in (1, -1)] + [0.0]
+    inputs = [0.0]
+    for amplitude in (swings, swings_x):
+        for level in LEVELS:
+            for sign in (1, -1):
+                if all(abs(sign * amplitude[level] - known) > 1e-7 for known in inputs):
+                    inputs.append(sign * amplitude[level])
     simulate("polinv", {"inputs": values(inputs)}, directory, header, netlist)
     table = read_table(os.path.join(directory, "polinv.txt"), ["drive", "vout"])
     table = transfer(table["drive"], table["vout"])
     blocks["polinv_gain"] = {level: secant(table, swings[level]) for level in LEVELS}
+    blocks["polinv_gain_x"] = {level: secant(table, swings_x[level]) for level in LEVELS}
 
     # adders at the x and y swings of each pair, four signs a pair
-    drives = [(sa * swings[ax], sb * swings[ay]) for ax, ay in PAIRS
+    drives = [(sa * swings_x[ax], sb * swings[ay]) for ax, ay in PAIRS
               for sa, sb in quadrants((1, 1))]
     simulate("adder", {"ina": values(a for a, _ in drives), "inb": values(b for _, b in drives),
                        "va_ac": f"{blocks['inamp_gain'][1] * FULL_SCALE:.9g}"},
@@ -405,7 +418,7 @@ def run_blocks(directory, header, netlist, vdd):
             if abs(table["ina"][row] - a) > 1e-7 or abs(table["inb"][row] - b) > 1e-7:
                 raise MeasureError(f"adder row {row} is not at ({a:.6g}, {b:.6g})")
         signs = dict(zip(quadrants((1, 1)), (table["vout"][row] for row in rows)))
-        blocks["adder_gains"][pair] = adder_gains(signs, swings[pair[0]], swings[pair[1]])
+        blocks["adder_gains"][pair] = adder_gains(signs, swings_x[pair[0]], swings[pair[1]])
 
     # squarer gates at each point, and the AC drive of a unit vY at vX = +80 mV
     points, drives = [], []

@@ -49,8 +49,10 @@ def blocks(gain_in=-1.0, gain_pol=-1.0, gain_a=-0.5, gain_b=-0.5, squarer=0.01,
     unit = 1e-6
     return {
         "inamp_gain": {level: gain_in for level in model.LEVELS},
+        "inamp_gain_x": {level: gain_in for level in model.LEVELS},
         "inamp_gain_high": 2.0 * gain_in,
         "polinv_gain": {level: gain_pol for level in model.LEVELS},
+        "polinv_gain_x": {level: gain_pol for level in model.LEVELS},
         "adder_gains": {pair: (gain_a, gain_b) for pair in model.PAIRS},
         "squarer": current,
         "tia_transimpedance": transimpedance, "outbuf_gain": follower,
@@ -372,3 +374,15 @@ def test_range_ratio_is_taken_against_the_full_scale_gain():
     given["inamp_gain_high"] = -1.9
     parameters, _ = model.fit(given)
     assert parameters["RANGE_RATIO"] == pytest.approx(1.9 / 0.9)
+
+
+def test_x_and_y_paths_take_their_own_amplifier_gains():
+    given = blocks()
+    given["inamp_gain_x"] = {1: -0.8, 0.5: -0.85}
+    given["polinv_gain_x"] = {1: -0.7, 0.5: -0.75}
+    stage_x, stage_y = model.stages(given, (0.5, 1))
+    assert stage_x[:2] == (-0.85, -0.75)
+    assert stage_y[:2] == (given["inamp_gain"][1], given["polinv_gain"][1])
+    stage_x, stage_y = model.stages(given, (1, 0.5))
+    assert stage_x[:2] == (-0.8, -0.7)
+    assert stage_y[:2] == (given["inamp_gain"][0.5], given["polinv_gain"][0.5])
