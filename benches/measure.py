@@ -191,7 +191,7 @@ def high_range_quadrant_figures(table):
     figures = quadrant_figures(table, y_full=HIGH_RANGE_FULL_SCALE)
     plus = table["vout"][row_at(table, {"vx": FULL_SCALE, "vy": 0.0}, "(+0.08, 0)")]
     minus = table["vout"][row_at(table, {"vx": -FULL_SCALE, "vy": 0.0}, "(-0.08, 0)")]
-    figures["x_feedthrough_pct"] = 100 * abs(plus - minus) / 2 / (figures["fs_mv"] / 1000)
+    figures["x_feedthrough_pct"] = 100 * abs(plus - minus) / 2 / abs(figures["fs_mv"] / 1000)
     return figures
 
 

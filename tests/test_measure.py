@@ -162,6 +162,52 @@ def test_quadrants_picks_worst_point(worst, sign):
     assert figures["fs_mv"] == pytest.approx(1000 * fs)
 
 
+def high_range(gain, feedthrough=0.0, offset=0.0, axis=True):
+    """High-range rows of v = gain*vx*vy + feedthrough*vx + offset, vy at +-40 mV."""
+    y_full = measure.HIGH_RANGE_FULL_SCALE
+    rows = [(0.0, 0.0)] + [(sx * FS_IN, sy * y_full) for sx, sy in CORNERS]
+    if axis:
+        rows += [(FS_IN, 0.0), (-FS_IN, 0.0)]
+    vx = np.array([x for x, _ in rows])
+    vy = np.array([y for _, y in rows])
+    return table(vx=vx, vy=vy, vout=gain * vx * vy + feedthrough * vx + offset)
+
+
+@pytest.mark.parametrize("gain, feedthrough", [(2.0, 1e-3), (2.0, -1e-3), (2.0, 2e-3)])
+def test_high_range_quadrants_and_feedthrough(gain, feedthrough):
+    figures = measure.high_range_quadrant_figures(
+        shuffled(high_range(gain, feedthrough, offset=0.002)))
+    fs = gain * FS_IN * measure.HIGH_RANGE_FULL_SCALE + feedthrough * FS_IN
+    assert figures["fs_mv"] == pytest.approx(1000 * fs)
+    assert figures["x_feedthrough_pct"] == pytest.approx(100 * abs(feedthrough) * FS_IN / abs(fs))
+    assert figures["quadrant_error_pct"] == pytest.approx(
+        100 * 2 * abs(feedthrough) * FS_IN / abs(fs))
+
+
+def test_high_range_inverted_multiplier():
+    figures = measure.high_range_quadrant_figures(high_range(-2.0, 1e-3))
+    fs = -2.0 * FS_IN * measure.HIGH_RANGE_FULL_SCALE + 1e-3 * FS_IN
+    assert figures["x_feedthrough_pct"] == pytest.approx(100 * 1e-3 * FS_IN / abs(fs))
+    assert figures["quadrant_error_pct"] > 100
+
+
+def test_high_range_clean_multiplier():
+    figures = measure.high_range_quadrant_figures(high_range(3.0))
+    assert figures["x_feedthrough_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["quadrant_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["fs_mv"] == pytest.approx(1000 * 3.0 * 0.08 * 0.04)
+
+
+def test_high_range_needs_its_axis_points():
+    with pytest.raises(MeasureError, match="0.08, 0"):
+        measure.high_range_quadrant_figures(high_range(2.0, axis=False))
+
+
+def test_high_range_rejects_standard_range_corners():
+    with pytest.raises(MeasureError):
+        measure.high_range_quadrant_figures(multiplier(2.0))
+
+
 def test_quadrants_fs_error_counts_once():
     # a high (+80, +80) point raises FS, so every other corner reads low
     gain = 2.0
@@ -725,6 +771,7 @@ def bench_files(bench):
     noise_freq = np.logspace(2, 9, 141)
     return {
         "quadrants": {"quadrants.txt": multiplier(2.0, offset=0.003, extra={(1, -1): 1e-4})},
+        "quadrants_high": {"quadrants_high.txt": high_range(2.0, 1e-3, offset=0.003)},
         "dcsweep":   {"dcsweep.txt": sweep(2.0, square={2: 0.03})},
         "thd":       {"thd.txt": distorted()},
         "ac":        {"ac.txt": table(freq=freq, mag=mag)},
