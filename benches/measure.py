@@ -29,6 +29,7 @@ TRIM_CENTER   = 32
 RESAMPLE      = 1024      # uniform samples per period for the DFT
 MIN_CURVES    = 3         # vx curves in a dcsweep
 MIN_CURVE     = 3         # points in one vx curve
+LOOPS         = ("tia_l", "tia_r", "nls")   # loop bench breaks, loop_NAME.txt each
 
 
 class MeasureError(Exception):
@@ -398,43 +399,48 @@ def power_figures(table):
     return {"power_mw": 1000 * mean}
 
 
-def loop_figures(table):
-    freq, re_l, im_l, re_r, im_r = increasing(
-        table["freq"], table["re_l"], table["im_l"], table["re_r"], table["im_r"], name="freq")
+def loop_margin(name, table):
+    """Phase margin, crossover and lowest-frequency gain of one loop's T."""
+    freq, real, imag = increasing(table["freq"], table["re"], table["im"],
+                                  name=f"{name} loop freq")
     if freq[0] <= 0:
-        raise MeasureError("freq must be positive")
+        raise MeasureError(f"{name} loop: freq must be positive")
+    gain = real + 1j * imag
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"{name} loop: abs(T) = {magnitude[0]:.6g} "
+                           f"at the lowest frequency, not above 1")
+    phase = np.unwrap(np.angle(gain))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError(f"{name} loop: T is not positive at the lowest frequency")
+    below = np.flatnonzero(magnitude <= 1)
+    if len(below) == 0:
+        raise MeasureError(f"{name} loop: no crossover below {freq[-1]:.6g} Hz")
+    index = below[0]
+    if magnitude[index] == 0:
+        raise MeasureError(f"{name} loop: T is zero at {freq[index]:.6g} Hz")
+
+    # log-log crossing, phase taken at the same point
     logf = np.log10(freq)
+    fraction = crossing_fraction(np.log10(magnitude[index - 1:index + 1]), 1, 0.0)
+    crossover = 10 ** (logf[index - 1] + fraction * (logf[index] - logf[index - 1]))
+    angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return 180 + math.degrees(angle), crossover, magnitude[0]
 
-    loops = {}
-    for side, gain in (("l", re_l + 1j * im_l), ("r", re_r + 1j * im_r)):
-        magnitude = np.abs(gain)
-        if magnitude[0] <= 1:
-            raise MeasureError(f"{side.upper()} loop: abs(T) = {magnitude[0]:.6g} "
-                               f"at the lowest frequency, not above 1")
-        phase = np.unwrap(np.angle(gain))
-        if abs(phase[0]) > math.pi / 2:
-            raise MeasureError(f"{side.upper()} loop: T is not positive at the lowest frequency")
-        below = np.flatnonzero(magnitude <= 1)
-        if len(below) == 0:
-            raise MeasureError(f"{side.upper()} loop: no crossover below {freq[-1]:.6g} Hz")
-        index = below[0]
-        if magnitude[index] == 0:
-            raise MeasureError(f"{side.upper()} loop: T is zero at {freq[index]:.6g} Hz")
 
-        # log-log crossing, phase taken at the same point
-        fraction = crossing_fraction(np.log10(magnitude[index - 1:index + 1]), 1, 0.0)
-        crossover = 10 ** (logf[index - 1] + fraction * (logf[index] - logf[index - 1]))
-        angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-        loops[side] = (180 + math.degrees(angle), crossover, magnitude[0])
-
-    worse = min(loops, key=lambda side: loops[side][0])
-    return {
-        "phase_margin_deg": loops[worse][0],
-        "pm_l_deg":         loops["l"][0],
-        "pm_r_deg":         loops["r"][0],
-        "loop_gain":        min(loops["l"][2], loops["r"][2]),
-        "fc_mhz":           loops[worse][1] / 1e6,
-    }
+def loop_figures(*tables):
+    """Worst phase margin over LOOPS, one T table each in the same order."""
+    if len(tables) != len(LOOPS):
+        raise MeasureError(f"{len(tables)} loop tables, {len(LOOPS)} loops")
+    loops = {name: loop_margin(name, table) for name, table in zip(LOOPS, tables)}
+    worst = min(LOOPS, key=lambda name: loops[name][0])
+    figures = {"phase_margin_deg": loops[worst][0], "fc_mhz": loops[worst][1] / 1e6}
+    for name in LOOPS:
+        margin, crossover, gain = loops[name]
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"fc_{name}_mhz"] = crossover / 1e6
+        figures[f"gain_{name}"] = gain
+    return figures
 
 
 def settle_time(time, signal, final, tolerance):
@@ -489,7 +495,8 @@ BENCHES = {
                                                                      for point in NOISE_POINTS)),
                                      ("noise_fs.txt", XY_OUT)]),
     "power":     (power_figures,    [("power.txt", ("time", "power"))]),
-    "loop":      (loop_figures,     [("loop.txt", ("freq", "re_l", "im_l", "re_r", "im_r"))]),
+    "loop":      (loop_figures,     [(f"loop_{name}.txt", ("freq", "re", "im"))
+                                     for name in LOOPS]),
     "startup":   (startup_figures,  [("startup.txt", ("time", "vc", "vout")),
                                      ("startup_fs.txt", XY_OUT)]),
 }

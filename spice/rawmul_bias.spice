@@ -8,7 +8,7 @@ XR1 A  n1 VSS sky130_fd_pr__res_high_po_1p41 l=1.18
 XR2 n1 B  VSS sky130_fd_pr__res_high_po_1p41 l=1.18
 .ends rawmul_bias_string
 
-.subckt rawmul_bias VDD VSS NW VC NB PB NLS
+.subckt rawmul_bias VDD VSS NW VC NB PB NLS NLSA
 
 * PB: one replica unit and one sink unit into two bias source copies
 * The replica unit alone falls tenfold at ss cold and starves the
@@ -76,20 +76,26 @@ XFS14   fs13  d     VSS  rawmul_bias_string
 XMS1a   d     NLS   ms1   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one sink unit
 XMS1b   ms1   NLS   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* servo amplifier, two inverting stages
-XA1n1   y     x     a1n   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58    $ 4 unit fingers, trips at VC
-XA1n2   a1n   x     VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58 
-XA1p1   y     x     a1p   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XA1p2   a1p   x     VDD   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XL1n1   y     y     l1n   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58    $ diode load, stage gain of one
-XL1n2   l1n   y     VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58 
-XL1p1   y     y     l1p   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XL1p2   l1p   y     VDD   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XA2n1   NLS   y     a2n   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58    $ high-gain stage drives NLS
-XA2n2   a2n   y     VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=4 ad=2.32   as=2.32   pd=16.58  ps=16.58 
-XA2p1   NLS   y     a2p   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XA2p2   a2p   y     VDD   NW  sky130_fd_pr__pfet_01v8 w=32    l=0.15  nf=4 ad=9.28   as=9.28   pd=64.58  ps=64.58 
-XCN     NLS   VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ dominant pole of the servo
+* servo amplifier, two inverting stages of one unit finger each
+XA1na   y     x     a1n   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ trips at VC
+XA1nb   a1n   x     VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XA1pa   y     x     a1p   NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XA1pb   a1p   x     VDD   NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XL1na   y     y     l1n   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ diode load, stage gain of one
+XL1nb   l1n   y     VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XL1pa   y     y     l1p   NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XL1pb   l1p   y     VDD   NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XA2na   NLSA  y     a2n   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ high-gain stage, NLSA joined to NLS outside as a loop break
+XA2nb   a2n   y     VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XA2pa   NLSA  y     a2p   NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XA2pb   a2p   y     VDD   NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+* NLS compensation
+* The string puts the loop's second pole at x, near 100 MHz. Single-finger
+* stages hold the gain-bandwidth near that pole, and the 550 ohm in series
+* with the MIM adds a zero near 90 MHz that takes back most of its phase.
+XCN     cn    VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ dominant pole of the servo
+XRZ     cn    NLS   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18   $ one 550 ohm segment
 
 * NB: I_NB = (VDD - VC) / R_NB, scaled down from the replica current
 XNMa    e     NLS   nma   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one sink unit

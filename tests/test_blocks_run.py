@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "blocks"))
 import run  # noqa: E402
 
-DEVICE = "onoise_total.m.xdut.xcore.xsq.xm{}.msky130_fd_pr__{}fet_01v8{}"
+DEVICE = "onoise_total.m.xdut.xopen.xcore.xsq.xm{}.msky130_fd_pr__{}fet_01v8{}"
 
 
 def summary(n_flicker, n_thermal, p_flicker, p_thermal, other):
@@ -21,7 +21,7 @@ def summary(n_flicker, n_thermal, p_flicker, p_thermal, other):
         figures[DEVICE.format(f"na{index}", "n", ".id")] = n_thermal
         figures[DEVICE.format(f"pa{index}", "p", ".1overf")] = p_flicker
         figures[DEVICE.format(f"pa{index}", "p", ".id")] = p_thermal
-    figures["onoise_total.r.xdut.xtial.xrf1.rbody"] = other
+    figures["onoise_total.r.xdut.xopen.xtial.xrf1.rbody"] = other
     total2 = 2 * (n_flicker ** 2 + n_thermal ** 2 + p_flicker ** 2 + p_thermal ** 2) + other ** 2
     figures["onoise_total"] = total2 ** 0.5
     return figures

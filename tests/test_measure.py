@@ -625,24 +625,47 @@ def two_pole_margin(dc, first, second):
     return margin, crossover
 
 
-def loops(left, right):
-    return table(freq=LOOP_FREQ, re_l=left.real, im_l=left.imag,
-                 re_r=right.real, im_r=right.imag)
+def loop_table(gain):
+    return table(freq=LOOP_FREQ, re=gain.real, im=gain.imag)
 
 
-@pytest.mark.parametrize("order", ["lr", "rl"])
+def loop_tables(*gains):
+    return [loop_table(gain) for gain in gains]
+
+
+GOOD = (100, 1e6, 200e6)
+FAIR = (100, 1e6, 50e6)
+BAD = (80, 1e6, 20e6)
+
+
+def test_loop_names_fixed():
+    assert measure.LOOPS == ("tia_l", "tia_r", "nls")
+
+
+@pytest.mark.parametrize("order", [(GOOD, FAIR, BAD), (BAD, GOOD, FAIR), (FAIR, BAD, GOOD)])
 def test_loop_two_pole(order):
-    good, bad = (100, 1e6, 50e6), (80, 1e6, 20e6)
-    left, right = (good, bad) if order == "lr" else (bad, good)
-    figures = measure.loop_figures(loops(two_pole(*left), two_pole(*right)))
-    pm_left, _ = two_pole_margin(*left)
-    pm_right, _ = two_pole_margin(*right)
-    pm_bad, fc_bad = two_pole_margin(*bad)
-    assert figures["pm_l_deg"] == pytest.approx(pm_left, abs=0.01)
-    assert figures["pm_r_deg"] == pytest.approx(pm_right, abs=0.01)
+    figures = measure.loop_figures(*loop_tables(*(two_pole(*loop) for loop in order)))
+    for name, loop in zip(measure.LOOPS, order):
+        margin, crossover = two_pole_margin(*loop)
+        assert figures[f"pm_{name}_deg"] == pytest.approx(margin, abs=0.01)
+        assert figures[f"fc_{name}_mhz"] == pytest.approx(crossover / 1e6, rel=1e-4)
+        assert figures[f"gain_{name}"] == pytest.approx(abs(two_pole(*loop)[0]), rel=1e-9)
+    pm_bad, fc_bad = two_pole_margin(*BAD)
+    assert pm_bad < two_pole_margin(*FAIR)[0] < two_pole_margin(*GOOD)[0]
     assert figures["phase_margin_deg"] == pytest.approx(pm_bad, abs=0.01)
     assert figures["fc_mhz"] == pytest.approx(fc_bad / 1e6, rel=1e-4)
-    assert figures["loop_gain"] == pytest.approx(abs(two_pole(*bad)[0]), rel=1e-9)
+    assert list(figures)[0] == "phase_margin_deg"
+
+
+def test_loop_known_margin():
+    # gain 1000, poles at 1 MHz and 1 GHz: crossover at 786 MHz, where the
+    # phase is -89.93 - 38.17 degrees
+    good = two_pole(*GOOD)
+    figures = measure.loop_figures(*loop_tables(good, good, two_pole(1000, 1e6, 1e9)))
+    assert figures["pm_nls_deg"] == pytest.approx(51.90, abs=0.02)
+    assert figures["fc_nls_mhz"] == pytest.approx(786.2, abs=0.5)
+    assert figures["phase_margin_deg"] == pytest.approx(51.90, abs=0.02)
+    assert figures["gain_nls"] == pytest.approx(1000, rel=1e-6)
 
 
 def test_loop_unwrapped_past_180():
@@ -651,21 +674,24 @@ def test_loop_unwrapped_past_180():
     unstable = 1000 / (1 + 1j * LOOP_FREQ / pole) ** 3
     crossover = pole * math.sqrt(1000 ** (2 / 3) - 1)
     margin = 180 - 3 * math.degrees(math.atan(crossover / pole))
-    figures = measure.loop_figures(loops(two_pole(100, 1e6, 50e6), unstable))
+    good = two_pole(*GOOD)
+    figures = measure.loop_figures(*loop_tables(good, unstable, good))
     assert margin < -70
-    assert figures["pm_r_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["pm_tia_r_deg"] == pytest.approx(margin, abs=0.01)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.01)
     assert figures["fc_mhz"] == pytest.approx(crossover / 1e6, rel=1e-4)
 
 
 def test_loop_undecided():
-    good = two_pole(100, 1e6, 50e6)
-    with pytest.raises(MeasureError, match="R loop.*not above 1"):
-        measure.loop_figures(loops(good, two_pole(0.5, 1e6, 50e6)))
-    with pytest.raises(MeasureError, match="L loop.*no crossover"):
-        measure.loop_figures(loops(two_pole(1e9, 1e9, 1e12), good))
-    with pytest.raises(MeasureError, match="not positive"):
-        measure.loop_figures(loops(-good, good))
+    good = two_pole(*GOOD)
+    with pytest.raises(MeasureError, match="tia_r loop.*not above 1"):
+        measure.loop_figures(*loop_tables(good, two_pole(0.5, 1e6, 50e6), good))
+    with pytest.raises(MeasureError, match="tia_l loop.*no crossover"):
+        measure.loop_figures(*loop_tables(two_pole(1e9, 1e9, 1e12), good, good))
+    with pytest.raises(MeasureError, match="nls loop: T is not positive"):
+        measure.loop_figures(*loop_tables(good, good, -good))
+    with pytest.raises(MeasureError, match="2 loop tables, 3 loops"):
+        measure.loop_figures(*loop_tables(good, good))
 
 
 # ------------------------------------------------------------------
@@ -733,7 +759,8 @@ def bench_files(bench):
         "noise":     {"noise.txt": noise_table(noise_freq, np.full_like(noise_freq, WHITE)),
                       "noise_fs.txt": noise_fs()},
         "power":     {"power.txt": power_trace()},
-        "loop":      {"loop.txt": loops(two_pole(100, 1e6, 50e6), two_pole(80, 1e6, 20e6))},
+        "loop":      {f"loop_{name}.txt": loop_table(two_pole(*loop))
+                      for name, loop in zip(measure.LOOPS, (GOOD, BAD, FAIR))},
         "startup":   {"startup.txt": startup(20e-9, 30e-9), "startup_fs.txt": startup_fs()},
     }[bench]
 
@@ -787,6 +814,8 @@ def test_command_thd_options(tmp_path):
     ("ac", "header_only", "no data rows"),
     ("ac", "no_crossing", "no -3 dB point"),
     ("power", "short_record", "200 ns needed"),
+    ("loop", "garbled_loop", "loop_tia_l.txt line 3: '-4.1e' is not a number"),
+    ("loop", "loop_without_im", "loop_tia_l.txt: no column 'im'"),
 ])
 def test_command_fails_on_case(bench, case, reason):
     result = run(bench, CASES / case)
@@ -799,6 +828,15 @@ def test_command_fails_on_missing_file(tmp_path):
     result = run("noise", tmp_path)
     assert_failed(result)
     assert "noise_fs.txt: no such file" in result.stderr
+
+
+def test_command_fails_on_missing_loop(tmp_path):
+    for name, data in bench_files("loop").items():
+        if name != "loop_nls.txt":
+            write_table(tmp_path / name, data)
+    result = run("loop", tmp_path)
+    assert_failed(result)
+    assert "loop_nls.txt: no such file" in result.stderr
 
 
 def test_command_fails_on_short_thd_record(tmp_path):

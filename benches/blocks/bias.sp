@@ -26,7 +26,7 @@ XVC  vddr 0 nw vc rawmul_vcgen
 XWB  vddr 0 vc nw rawmul_wellbias
 
 * device under test, DAC reference load of four W=2 L=2 gates
-XBIAS vddb 0 nw vc nb pb nls rawmul_bias
+XBIAS vddb 0 nw vc nb pb nls nls rawmul_bias
 XDAC1 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDAC2 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDAC3 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -61,6 +61,7 @@ CL2  bout2 0 500f
 .save @m.xbias.xnbd.msky130_fd_pr__nfet_01v8[id]
 .save @m.xtia1.xs1a.msky130_fd_pr__nfet_01v8[id]
 .save @m.xbuf1.xb1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbias.xpbd1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xpbd2.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -90,12 +91,19 @@ let sink_error_pct = 100 * (isink - irls) / irls
 let irls_ua = 1e6 * irls
 echo "rls_current_ua = $&irls_ua"
 echo "sink_error_pct = $&sink_error_pct"
+
+* follower current against nine units
+* The follower's nine unit stacks want one unit each, the current of one
+* PB diode copy. Its 13 source copies make up for their low Vsd.
 let iunit = -i(vddr)[n-1] / 8
-let ifol = 11 * abs(@m.xbuf1.xb1.msky130_fd_pr__pfet_01v8[id][n-1])
-let pb_error_pct = 100 * (ifol - 9 * iunit) / (9 * iunit)
+let ifol = 13 * abs(@m.xbuf1.xb1.msky130_fd_pr__pfet_01v8[id][n-1])
+let ipb = abs(@m.xbias.xpbd1.msky130_fd_pr__pfet_01v8[id][n-1]) + abs(@m.xbias.xpbd2.msky130_fd_pr__pfet_01v8[id][n-1])
+let pb_error_pct = 100 * (ifol - 4.5 * ipb) / (4.5 * ipb)
 let iunit_ua = 1e6 * iunit
 echo "unit_current_ua = $&iunit_ua"
 echo "pb_error_pct = $&pb_error_pct"
+let follower_current_ua = 1e6 * ifol
+echo "follower_current_ua = $&follower_current_ua"
 let ibias = -i(vddb)[n-1] - 2 * ifol
 let bias_current_ua = 1e6 * ibias
 echo "bias_current_ua = $&bias_current_ua"

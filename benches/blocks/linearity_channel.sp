@@ -28,7 +28,7 @@ XBVC  vdd 0 bnw bvc rawmul_vcgen
 XBWB  vdd 0 bvc bnw rawmul_wellbias
 XBREF vdd 0 bnw bref rawmul_vcgen
 EBVB  bvb 0 bref 0 1
-XBBI  vdd 0 bnw bvc bnb bpb bnls rawmul_bias
+XBBI  vdd 0 bnw bvc bnb bpb bnls bnls rawmul_bias
 EBXP  bxp bvb vx 0 1
 EBXN  bxn bvb vx 0 -1
 EBYP  byp bvb vy 0 1

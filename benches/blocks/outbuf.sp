@@ -20,7 +20,7 @@ VDDB vddb 0 {vsupply}
 * artificial ground, the channel's own block
 XVC  vdd 0 nw vc rawmul_vcgen
 XWB  vdd 0 vc nw rawmul_wellbias
-XBIAS vdd 0 nw vc nb pb nls rawmul_bias
+XBIAS vdd 0 nw vc nb pb nls nls rawmul_bias
 
 * TIA output stand-in at VC - delta_ls, delta_ls = (Rf/RLS)(VDD - VC);
 * the peak below adds 115 mV, half the TIA's full-scale swing

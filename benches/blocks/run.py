@@ -46,7 +46,7 @@ SWEEPS = {
     "linearity_channel": {"backend_pct": "backend.txt", "channel_pct": "channel.txt"},
 }
 # output noise groups of the noise bench, squarer devices by polarity
-SQUARER = "onoise_total.m.xdut.xcore.xsq.xm"
+SQUARER = "onoise_total.m.xdut.xopen.xcore.xsq.xm"
 NOISE_GROUPS = {
     "squarer_n_flicker_pct": (SQUARER + "n", ".1overf"),
     "squarer_n_thermal_pct": (SQUARER + "n", ".id"),

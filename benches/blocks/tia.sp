@@ -24,7 +24,7 @@ XVC  vdd 0 nw vc rawmul_vcgen
 XWB  vdd 0 vc nw rawmul_wellbias
 
 * bias, and the squarer's two inverters on L as its load, gates at VC
-XBIAS vdd 0 nw vc nb pb nls rawmul_bias
+XBIAS vdd 0 nw vc nb pb nls nls rawmul_bias
 XQN1 in vc qn1 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XQN2 qn1 vc qn2 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XQN3 qn2 vc qn3 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58

@@ -29,7 +29,7 @@ VNW    nwd nw 0
 
 * channel on NW, inputs at VC through 50 ohm, standard range, code 32
 XVC   vdd 0 nw vc rawmul_vcgen
-XBIAS vdd 0 nw vc nb pb nls rawmul_bias
+XBIAS vdd 0 nw vc nb pb nls nls rawmul_bias
 RINX  vc x 50
 RINY  vc y 50
 XINX  vdd 0 nw x xn low rawmul_inamp

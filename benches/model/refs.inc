@@ -7,5 +7,5 @@
 Vdd   vdd 0 dc {vdd}
 XVC   vdd 0 nw vc rawmul_vcgen
 XWB   vdd 0 vc nw rawmul_wellbias
-XBIAS vdd 0 nw vc nb pb nls rawmul_bias
+XBIAS vdd 0 nw vc nb pb nls nls rawmul_bias
 EVB   vb 0 vc 0 1
