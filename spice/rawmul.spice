@@ -14,11 +14,14 @@
 .include spice/rawmul_tia.spice
 .include spice/rawmul_outbuf.spice
 
-.subckt rawmul VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
+* The channel with every feedback loop opened at a pair of pins, so that
+* the loop bench breaks each loop on this same netlist.
+.subckt rawmul_open VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
++ OUTL FBL OUTR FBR NLSA NLS
 
 * references; every n-well is strapped to VDD
 XVC   VDD VSS VDD VC rawmul_vcgen
-XBIAS VDD VSS VDD VC NB PB NLS rawmul_bias
+XBIAS VDD VSS VDD VC NB PB NLS NLSA rawmul_bias
 
 * front end, the range switch is on Y alone
 XINX  VDD VSS VDD X XN rawmul_inamp
@@ -31,10 +34,16 @@ XCORE VDD VSS VDD XP XN YP YN L R rawmul_core
 XDAC  VDD VSS VDD VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
 
 * current to voltage, current into L lowers OUTN
-XTIAL VDD VSS VDD L OUTL OUTL NLS rawmul_tia
-XTIAR VDD VSS VDD R OUTR OUTR NLS rawmul_tia
+XTIAL VDD VSS VDD L OUTL FBL NLS rawmul_tia
+XTIAR VDD VSS VDD R OUTR FBR NLS rawmul_tia
 
 * output followers
 XBUFN VDD VSS OUTL OUTN PB rawmul_outbuf
 XBUFP VDD VSS OUTR OUTP PB rawmul_outbuf
+.ends rawmul_open
+
+* loops closed, TIA output to feedback and servo output to NLS
+.subckt rawmul VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
+XOPEN VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
++ OUTL OUTL OUTR OUTR NLS NLS rawmul_open
 .ends rawmul
