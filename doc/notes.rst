@@ -294,6 +294,132 @@ The ratio is now taken against the standard gain at 80 mV, and the model reads 2
 and 2.038 against the channel's 2.057, 1.940 and 2.037 at tt, ss cold and ff hot (model, each
 corner).
 
+23. A front end whose gain follows the overdrive
+===============================================
+
+At ss cold the unit finger sits below threshold at VC, and the core's error falls from 6.87 to
+1.63 % when its drive swing is cut to 0.6 (ideal drivers, L and R held). The front end was
+therefore given a gain that falls with the finger's transconductance: each of xn and xp
+comes from a stage of k input fingers and m diode fingers with a res_high_po conductance to a
+common node, unity at tt, with xn = F(X) and xp = F(U(X)) through a unity stage U, so that
+the resistor currents of xn and xp cancel. The table gives the front end and schematic core
+with L and R held at VC (scratch, each corner), against 3.83 % at tt and 8.13 % at ss cold
+for the landed front end in the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k, m, R
+     - swing at ss cold
+     - tt
+     - ss cold
+   * - 8, 4, 550 Ω, node VC
+     - 0.52
+     - 7.67 %
+     - 24.6 %
+   * - 9, 8, 2.75 kΩ, node VC
+     - 0.86
+     - 4.84 %
+     - 5.76 %
+   * - 20, 16 (nf=4 devices), 745 Ω, floating common node
+     - 0.79
+     - 4.13 %
+     - 9.02 %
+   * - 12, 8 (nf=4 devices), 745 Ω, floating common node
+     - 0.70
+     - 4.36 %
+     - 14.3 %
+
+The swing falls as planned, but the stage's input inverter still takes the whole ±80 mV, and
+its load no longer copies it. The stage's own cubic error is then about
+a3/a1 · v² · (k − m a³)/k, which at ss cold (a3/a1 near +11 to +26 /V²) outweighs what the
+smaller swing removes from the core. The nine-finger stage also trips 0.7 to 1.4 mV off VC,
+and a stage returned to VC itself moved VC by 1.8 mV at vX = 80 mV, because U is not exactly
+unity. A gain that follows the overdrive needs a linear attenuator in front of the first
+inverter, and none was found among the kit's devices that keeps its ratio at unity at tt.
+The front end stays at unity.
+
+24. Cascoded adders and front end
+=================================
+
+The upper device of each series pair in the adders' inputs and loads was put on a bias,
+VC + dN for the NMOS and VC − dP for the PMOS, from ideal sources. The core with ideal drivers
+and L and R held gave the figures below (scratch, each corner), against 2.46, 6.87 and
+0.17 % for the landed adders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dN, dP
+     - tt
+     - ss cold
+     - ff hot
+   * - 0.45, 0.45 V
+     - 2.05 %
+     - 4.81 %
+     - 2.08 %
+   * - 0.55, 0.50 V
+     - 1.89 %
+     - 4.43 %
+     - 1.68 %
+   * - 0.65, 0.60 V
+     - 1.78 %
+     - 3.84 %
+     - 1.48 %
+   * - 0.75, 0.70 V
+     - 1.84 %
+     - 3.32 %
+     - 1.24 %
+   * - inputs only, 0.55, 0.50 V
+     - 8.70 %
+     - 27.5 %
+     - 3.17 %
+
+The cascode gains 0.7 points at tt and half the error at ss cold, but costs 1.1 to 1.9 points
+at ff hot, where the landed core is at 0.17 %, so the core row would then fail at ff hot and
+the channel's 1.86 % there would rise. It was not built. The same bias on the copy stages of
+the front end (dN 0.65 V, dP 0.60 V) moved their trip points by 3.5 mV at tt and 6.9 mV at ff
+hot, and the front end and core gave 5.53, 8.51 and 9.48 % (scratch, each corner).
+
+25. Forward bias of the core's well alone
+=========================================
+
+With NW of the adders and squarer 0.2 V below VDD and everything else as landed, the core
+with ideal drivers gives 1.16 % at ss cold, and 0.37 % with the drive cut to 0.8 (scratch,
+ss_cold). The core's inverters then trip above VC, so the adders put their outputs above
+the squarer's trip point, and the squarer sinks 64 µA of common-mode current from each of L
+and R, which would lift each TIA output by about 140 mV. Leaving the adders' pMOS offset
+devices on an unbiased well lowered that current only to 55 µA and raised the core's error
+to 2.69 % (scratch, ss_cold). Biasing the front end as well removes the offset but brings
+back the square term of note 12, and a replica that cancels the common-mode current was not
+built.
+
+26. High range of unit-width devices
+====================================
+
+The high range's extra input was a single 11/16-unit device, which trips off VC, so in the
+high range the output carried a term in vX alone of 1.20, 2.55 and 0.81 % of the high
+range's full scale at tt, ss cold and ff hot (quadrants_high, each corner, the landed
+amplifier). A Y amplifier with two equal six-finger inputs and a six-finger load, the second
+input's gate switched between IN and VC, gives a range ratio of exactly two on small
+signals, but its high range compresses at ss cold, where the input takes 40 mV and the load
+80 mV: the channel's ratio was 1.981 at tt and 1.862 at ss cold, and a half-unit stack on the
+second input moved it to 2.050, 1.910 and 2.082 (range, each corner), outside 1.92 to 2.08
+at both ends. The amplifier now keeps the switched load half, and the extra input is a
+two-thirds unit of three unit-width devices in series on each side. The range ratio is
+2.050, 1.931 and 2.036 and the vX term 0.76, 1.01 and 1.63 % (range and quadrants_high,
+each corner, schematic core). The X amplifier has no range switch and is a plain eight-finger
+copy stage. The stack still trips 0.7 mV below the fingers at tt and 1.3 mV at ff hot
+(scratch, amplifier alone).
+
+27. Well loop removed
+=====================
+
+The well loop of note 12 was held off at the corners by its floor, and at ss, 1.71 V,
+−20 C with low resistors it turned on inside the specification's range (replica 3.50 µA
+against a floor of 3.41 µA). Its forward bias makes the channel worse (note 12), so the
+block was removed and every n-well of the inverters is strapped to VDD in rawmul.
+
 22. DC nonlinearity
 ===================
 
