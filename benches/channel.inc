@@ -16,15 +16,16 @@ Viny ys vc dc {vydc} ac {yac} sin(0 {ysin} 10meg)
 Riny ys y 50
 
 * static CMOS pins through 1 kohm, the code source decoded bit by bit
+* The pins are taken from v(vdd), so they ramp with the supply.
 Vcode code 0 dc {code}
-Vrng rngs 0 dc {rng*vdd}
+Brng rngs 0 v={rng}*v(vdd)
 Rrng rngs rng 1k
-Bt0 t0s 0 v={vdd}*(floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
-Bt1 t1s 0 v={vdd}*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
-Bt2 t2s 0 v={vdd}*(floor((v(code)+0.5)/4)  - 2*floor((v(code)+0.5)/8))
-Bt3 t3s 0 v={vdd}*(floor((v(code)+0.5)/8)  - 2*floor((v(code)+0.5)/16))
-Bt4 t4s 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-Bt5 t5s 0 v={vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+Bt0 t0s 0 v=v(vdd)*(floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
+Bt1 t1s 0 v=v(vdd)*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
+Bt2 t2s 0 v=v(vdd)*(floor((v(code)+0.5)/4)  - 2*floor((v(code)+0.5)/8))
+Bt3 t3s 0 v=v(vdd)*(floor((v(code)+0.5)/8)  - 2*floor((v(code)+0.5)/16))
+Bt4 t4s 0 v=v(vdd)*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+Bt5 t5s 0 v=v(vdd)*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
 Rt0 t0s t0 1k
 Rt1 t1s t1 1k
 Rt2 t2s t2 1k

@@ -451,24 +451,36 @@ def settle_time(time, signal, final, tolerance):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
-def startup_figures(table, fs_table):
-    time, vc, vout = increasing(table["time"], table["vc"], table["vout"])
-    _, fs = full_scale(fs_table)
-    length = time[-1] - time[0]
-    tail = time[-1] - TAIL_FRACTION * length
-    latest = time[0] + SETTLE_LIMIT * length
-
+def startup_figures(low, high, points):
+    """Settling at trim codes 0 and 63, each against its own operating point."""
     settle = {}
-    for name, signal, tolerance in (("vc", vc, VC_TOL), ("out", vout, OUT_TOL * abs(fs))):
-        final = integral_between(time, signal, tail, time[-1]) / (time[-1] - tail)
-        settle[name] = settle_time(time, signal, final, tolerance)
-        if settle[name] > latest:
-            raise MeasureError(f"{name} settles at {settle[name] * 1e9:.4g} ns, "
-                               f"past 80 % of the record")
+    for code, record in ((0, low), (TRIM_CODES - 1, high)):
+        label = f"code {code}"
+        time, vc, vout = increasing(record["time"], record["vc"], record["vout"])
+        zero = row_at(points, {"code": code, "vx": 0.0, "vy": 0.0}, f"{label}, (0, 0)")
+        top = row_at(points, {"code": code, "vx": FULL_SCALE, "vy": FULL_SCALE},
+                     f"{label}, (+0.08, +0.08)")
+        fs = points["vout"][top] - points["vout"][zero]
+        if fs == 0:
+            raise MeasureError(f"FS is zero at {label}")
+        latest = time[0] + SETTLE_LIMIT * (time[-1] - time[0])
+        for name, signal, final, tolerance in (
+                ("vc", vc, points["vc"][zero], VC_TOL),
+                ("out", vout, points["vout"][zero], OUT_TOL * abs(fs))):
+            settle[name, code] = settle_time(time, signal, final, tolerance)
+            if settle[name, code] > latest:
+                raise MeasureError(f"{label}: {name} settles at {settle[name, code] * 1e9:.4g} "
+                                   f"ns, past 80 % of the record")
+
+    def worst(names, codes):
+        return 1e9 * max(settle[name, code] for name in names for code in codes)
+
     return {
-        "settle_ns":     1e9 * max(settle.values()),
-        "vc_settle_ns":  1e9 * settle["vc"],
-        "out_settle_ns": 1e9 * settle["out"],
+        "settle_ns":     worst(("vc", "out"), (0, TRIM_CODES - 1)),
+        "vc_settle_ns":  worst(("vc",), (0, TRIM_CODES - 1)),
+        "out_settle_ns": worst(("out",), (0, TRIM_CODES - 1)),
+        "settle_0_ns":   worst(("vc", "out"), (0,)),
+        "settle_63_ns":  worst(("vc", "out"), (TRIM_CODES - 1,)),
     }
 
 
@@ -490,8 +502,9 @@ BENCHES = {
                                      ("noise_fs.txt", XY_OUT)]),
     "power":     (power_figures,    [("power.txt", ("time", "power"))]),
     "loop":      (loop_figures,     [("loop.txt", ("freq", "re_l", "im_l", "re_r", "im_r"))]),
-    "startup":   (startup_figures,  [("startup.txt", ("time", "vc", "vout")),
-                                     ("startup_fs.txt", XY_OUT)]),
+    "startup":   (startup_figures,  [("startup_0.txt", ("time", "vc", "vout")),
+                                     ("startup_63.txt", ("time", "vc", "vout")),
+                                     ("startup_fs.txt", ("code",) + XY_OUT[:2] + ("vc", "vout"))]),
 }
 
 

@@ -673,21 +673,30 @@ def test_loop_undecided():
 # ------------------------------------------------------------------
 
 VC_FINAL = 0.877
-OUT_FINAL = 0.004
 OUT_STEP = 0.3
+END_OFFSET = {0: -0.06, 63: 0.055}    # V, output at zero input for codes 0 and 63
 
 
-def startup(vc_tau, out_tau, stop=2e-6, glitch=False):
+def startup(vc_tau, out_tau, code=0, stop=2e-6, glitch=False):
     time = uneven_time(stop, 1e-9, seed=5)
     vc = VC_FINAL * (1 - np.exp(-time / vc_tau))
     if glitch:
         vc += np.interp(time, [390e-9, 400e-9, 410e-9], [0.0, 5e-3, 0.0])
-    vout = OUT_FINAL + OUT_STEP * np.exp(-time / out_tau)
+    vout = END_OFFSET[code] + OUT_STEP * np.exp(-time / out_tau)
     return table(time=time, vc=vc, vout=vout)
 
 
-def startup_fs(fs=0.016):
-    return multiplier(fs / FS_IN ** 2, offset=OUT_FINAL)
+def startup_points(fs=0.016, order=(0, 63)):
+    """Operating points at (0, 0) and (+80, +80) mV for each end code."""
+    rows = [(code, level) for code in order for level in (0.0, FS_IN)]
+    return table(code=[code for code, _ in rows],
+                 vx=[level for _, level in rows], vy=[level for _, level in rows],
+                 vc=[VC_FINAL] * len(rows),
+                 vout=[END_OFFSET[code] + fs * (level > 0) for code, level in rows])
+
+
+def startups(low, high, points=None):
+    return measure.startup_figures(low, high, startup_points() if points is None else points)
 
 
 @pytest.mark.parametrize("vc_tau, out_tau", [(20e-9, 30e-9), (50e-9, 10e-9)])
@@ -695,24 +704,55 @@ def startup_fs(fs=0.016):
 def test_startup_exponential(vc_tau, out_tau, fs):
     vc_settle = vc_tau * math.log(VC_FINAL / 2e-3)
     out_settle = out_tau * math.log(OUT_STEP / (0.01 * abs(fs)))
-    figures = measure.startup_figures(startup(vc_tau, out_tau), startup_fs(fs))
+    figures = startups(startup(vc_tau, out_tau, 0), startup(vc_tau, out_tau, 63),
+                       startup_points(fs))
     assert figures["vc_settle_ns"] == pytest.approx(1e9 * vc_settle, abs=0.05)
     assert figures["out_settle_ns"] == pytest.approx(1e9 * out_settle, abs=0.05)
     assert figures["settle_ns"] == pytest.approx(1e9 * max(vc_settle, out_settle), abs=0.05)
 
 
+@pytest.mark.parametrize("order", [(0, 63), (63, 0)])
+def test_startup_worse_code(order):
+    # 30 ns at code 0 and 60 ns at code 63, in both orders of the code rows
+    slow = 60e-9 * math.log(OUT_STEP / (0.01 * 0.016))
+    fast = 30e-9 * math.log(OUT_STEP / (0.01 * 0.016))
+    points = startup_points(order=order)
+    figures = startups(startup(1e-9, 30e-9, 0), startup(1e-9, 60e-9, 63), points)
+    assert figures["settle_0_ns"] == pytest.approx(1e9 * fast, abs=0.05)
+    assert figures["settle_63_ns"] == pytest.approx(1e9 * slow, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(1e9 * slow, abs=0.05)
+    figures = startups(startup(1e-9, 60e-9, 0), startup(1e-9, 30e-9, 63), points)
+    assert figures["settle_ns"] == pytest.approx(1e9 * slow, abs=0.05)
+    assert figures["settle_0_ns"] == pytest.approx(1e9 * slow, abs=0.05)
+
+
+def test_startup_own_operating_point():
+    # both records end at code 0's level: code 63 never reaches its own point
+    wrong = startup(20e-9, 30e-9, 0)
+    with pytest.raises(MeasureError, match="code 63: out settles"):
+        startups(startup(20e-9, 30e-9, 0), wrong)
+
+
 def test_startup_last_exit_counts():
     # the 5 mV glitch leaves the 2 mV band and re-enters at 406 ns
-    figures = measure.startup_figures(startup(20e-9, 10e-9, glitch=True), startup_fs())
+    figures = startups(startup(20e-9, 10e-9, 0, glitch=True), startup(20e-9, 10e-9, 63))
     assert figures["vc_settle_ns"] == pytest.approx(406.0, abs=1e-3)
     assert figures["settle_ns"] == pytest.approx(406.0, abs=1e-3)
 
 
 def test_startup_undecided():
-    with pytest.raises(MeasureError, match="vc settles"):
-        measure.startup_figures(startup(200e-9, 10e-9, stop=1e-6), startup_fs())
-    with pytest.raises(MeasureError, match="out settles"):
-        measure.startup_figures(startup(20e-9, 150e-9, stop=1e-6), startup_fs())
+    with pytest.raises(MeasureError, match="code 0: vc settles"):
+        startups(startup(200e-9, 10e-9, 0, stop=1e-6), startup(20e-9, 10e-9, 63, stop=1e-6))
+    with pytest.raises(MeasureError, match="code 63: out settles"):
+        startups(startup(20e-9, 10e-9, 0, stop=1e-6), startup(20e-9, 150e-9, 63, stop=1e-6))
+
+
+def test_startup_missing_point():
+    points = startup_points()
+    keep = points["code"] != 63
+    with pytest.raises(MeasureError, match=r"no row at code 63, \(0, 0\)"):
+        startups(startup(20e-9, 30e-9, 0), startup(20e-9, 30e-9, 63),
+                 {name: values[keep] for name, values in points.items()})
 
 
 # ------------------------------------------------------------------
@@ -734,7 +774,9 @@ def bench_files(bench):
                       "noise_fs.txt": noise_fs()},
         "power":     {"power.txt": power_trace()},
         "loop":      {"loop.txt": loops(two_pole(100, 1e6, 50e6), two_pole(80, 1e6, 20e6))},
-        "startup":   {"startup.txt": startup(20e-9, 30e-9), "startup_fs.txt": startup_fs()},
+        "startup":   {"startup_0.txt": startup(20e-9, 30e-9, 0),
+                      "startup_63.txt": startup(20e-9, 30e-9, 63),
+                      "startup_fs.txt": startup_points()},
     }[bench]
 
 

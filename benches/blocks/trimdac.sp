@@ -116,20 +116,20 @@ while run <= samples
     let il[code] = {$oplot}.i(VL)
     let ir[code] = {$oplot}.i(VR)
     if code = 0
-      let punit[0] = abs(@m.xdac.xs0.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[0] = abs(@m.xdac.xk0.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[1] = abs(@m.xdac.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[1] = abs(@m.xdac.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[2] = abs(@m.xdac.xs1.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[2] = abs(@m.xdac.xk1.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[3] = abs(@m.xdac.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[3] = abs(@m.xdac.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[4] = abs(@m.xdac.xs2.xu1.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[4] = abs(@m.xdac.xk2.xu1.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[5] = abs(@m.xdac.xs2.xu2.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[5] = abs(@m.xdac.xk2.xu2.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[6] = abs(@m.xdac.xs2.xu2.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[6] = abs(@m.xdac.xk2.xu2.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
+      let punit[0] = abs(@m.xdac.xarr.xs0.xm1.msky130_fd_pr__pfet_01v8[id])
+      let nunit[0] = abs(@m.xdac.xarr.xk0.xm1.msky130_fd_pr__nfet_01v8[id])
+      let punit[1] = abs(@m.xdac.xarr.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
+      let nunit[1] = abs(@m.xdac.xarr.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
+      let punit[2] = abs(@m.xdac.xarr.xs1.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
+      let nunit[2] = abs(@m.xdac.xarr.xk1.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
+      let punit[3] = abs(@m.xdac.xarr.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
+      let nunit[3] = abs(@m.xdac.xarr.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
+      let punit[4] = abs(@m.xdac.xarr.xs2.xu1.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
+      let nunit[4] = abs(@m.xdac.xarr.xk2.xu1.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
+      let punit[5] = abs(@m.xdac.xarr.xs2.xu2.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
+      let nunit[5] = abs(@m.xdac.xarr.xk2.xu2.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
+      let punit[6] = abs(@m.xdac.xarr.xs2.xu2.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
+      let nunit[6] = abs(@m.xdac.xarr.xk2.xu2.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
     end
     destroy {$oplot}
     let code = code + 1
@@ -152,8 +152,8 @@ while run <= samples
     let mm_cm[run - 1]   = cm_w
     let j = 0
     while j < 7
-      let err_p[7 * (run - 1) + j] = punit[j] / (ir[0] / 63) - 1
-      let err_n[7 * (run - 1) + j] = nunit[j] / (-il[0] / 63) - 1
+      let err_p[7 * (run - 1) + j] = punit[j] / (ir[0] / 64) - 1
+      let err_n[7 * (run - 1) + j] = nunit[j] / (-il[0] / 64) - 1
       let j = j + 1
     end
   end
@@ -178,7 +178,8 @@ while run <= samples
 * ----------------------------------------------------------------------
 * Output conductance and headroom, L and R at VC -+ offset
 * ----------------------------------------------------------------------
-* Code 0 puts every sink on L and every source on R, code 63 the reverse.
+* Code 0 puts every sink on L and every source on R, code 63 all but the
+* zero pair the other way.
     let gout_l = 0
     let gout_r = 0
     let sink_margin = 1
@@ -231,99 +232,99 @@ while run <= samples
       op
       set oplot = $curplot
       setplot const
-      let m = abs(@m.xdac.xk0.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xk0.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xk0.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xk0.xm1.msky130_fd_pr__nfet_01v8[vdsat])
       if m < sink_margin
         let sink_margin = m
       end
-      let m = abs(@m.xdac.xs0.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xs0.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xs0.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xs0.xm1.msky130_fd_pr__pfet_01v8[vdsat])
       if m < source_margin
         let source_margin = m
       end
-      let m = abs(@m.xdac.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
       if m < sink_margin
         let sink_margin = m
       end
-      let m = abs(@m.xdac.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
       if m < source_margin
         let source_margin = m
       end
-      let m = abs(@m.xdac.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
       if m < sink_margin
         let sink_margin = m
       end
-      let m = abs(@m.xdac.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
       if m < source_margin
         let source_margin = m
       end
-      let m = abs(@m.xdac.xk3.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xk3.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xk3.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xk3.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
       if m < sink_margin
         let sink_margin = m
       end
-      let m = abs(@m.xdac.xs3.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xs3.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xs3.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xs3.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
       if m < source_margin
         let source_margin = m
       end
-      let m = abs(@m.xdac.xk4.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xk4.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xk4.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xk4.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
       if m < sink_margin
         let sink_margin = m
       end
-      let m = abs(@m.xdac.xs4.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xs4.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xs4.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xs4.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
       if m < source_margin
         let source_margin = m
       end
-      let m = abs(@m.xdac.xk5a.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xk5a.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xk5a.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xk5a.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
       if m < sink_margin
         let sink_margin = m
       end
-      let m = abs(@m.xdac.xs5a.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xs5a.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xs5a.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xs5a.xu1.xu1.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[vdsat])
       if m < source_margin
         let source_margin = m
       end
-      let m = abs(@m.xdac.xw0.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xw0.xcn.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw0.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xw0.xcn.msky130_fd_pr__nfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw0.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xw0.xcp.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw0.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xw0.xcp.msky130_fd_pr__pfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw1.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xw1.xcn.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw1.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xw1.xcn.msky130_fd_pr__nfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw1.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xw1.xcp.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw1.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xw1.xcp.msky130_fd_pr__pfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw2.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xw2.xcn.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw2.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xw2.xcn.msky130_fd_pr__nfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw2.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xw2.xcp.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw2.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xw2.xcp.msky130_fd_pr__pfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw3.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xw3.xcn.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw3.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xw3.xcn.msky130_fd_pr__nfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw3.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xw3.xcp.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw3.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xw3.xcp.msky130_fd_pr__pfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw4.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xw4.xcn.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw4.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xw4.xcn.msky130_fd_pr__nfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw4.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xw4.xcp.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw4.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xw4.xcp.msky130_fd_pr__pfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw5.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xw5.xcn.msky130_fd_pr__nfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw5.xcn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdac.xarr.xw5.xcn.msky130_fd_pr__nfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
-      let m = abs(@m.xdac.xw5.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xw5.xcp.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = abs(@m.xdac.xarr.xw5.xcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xarr.xw5.xcp.msky130_fd_pr__pfet_01v8[vdsat])
       if m < cascode_margin
         let cascode_margin = m
       end
