@@ -19,8 +19,8 @@ set wr_vecnames
 compose ends values 0 63
 let k = 0
 while k < 2
-  let code = ends[k]
-  alter vcode dc = $&code
+  let setting = ends[k]
+  alter vcode dc = $&setting
   tran 0.5n 5u 0 1n
   let vc = v(vc)
   let vout = v(outp) - v(outn)
