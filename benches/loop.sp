@@ -8,7 +8,9 @@ RAWMUL loop gain bench
 * Middlebrook's double injection gives T = (Tv*Ti - 1)/(Tv + Ti + 2),
 * with Tv = -v(out)/v(in) under voltage injection and Ti = i(into out
 * side)/i(into in side) under current injection. The other loops stay
-* closed. Both inputs at +80 mV, the full-scale operating point.
+* closed. Both inputs at +80 mV, the full-scale operating point. The
+* well loop acts only where the core's overdrive is low; elsewhere its
+* sense output sits on a rail and its gain stays below one.
 
 .include spice/rawmul.spice
 .param vxdc=0.08 vydc=0.08
@@ -22,7 +24,7 @@ Vlow low 0 dc 0
 Vhigh high 0 dc {vdd}
 
 XDUT vdd 0 x y vc low low low low low low high outp outn
-+ out_tia_l in_tia_l out_tia_r in_tia_r out_nls in_nls rawmul_open
++ out_tia_l in_tia_l out_tia_r in_tia_r out_nls in_nls out_well in_well rawmul_open
 Cloadp outp 0 500f
 Cloadn outn 0 500f
 
@@ -33,13 +35,15 @@ Vtia_r in_tia_r out_tia_r dc 0 ac 0
 Itia_r 0 out_tia_r dc 0 ac 0
 Vnls in_nls out_nls dc 0 ac 0
 Inls 0 out_nls dc 0 ac 0
+Vwell in_well out_well dc 0 ac 0
+Iwell 0 out_well dc 0 ac 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * The loop names must match the list in benches/measure.py.
-foreach loop tia_l tia_r nls
+foreach loop tia_l tia_r nls well
   alter @v{$loop}[acmag] = 1
   ac dec 20 10k 20g
   let tv = -v(out_$loop)/v(in_$loop)

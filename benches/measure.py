@@ -30,7 +30,8 @@ TRIM_CENTER   = 32
 RESAMPLE      = 1024      # uniform samples per period for the DFT
 MIN_CURVES    = 3         # vx curves in a dcsweep
 MIN_CURVE     = 3         # points in one vx curve
-LOOPS         = ("tia_l", "tia_r", "nls")   # loop bench breaks, loop_NAME.txt each
+LOOPS         = ("tia_l", "tia_r", "nls", "well")   # loop bench breaks, loop_NAME.txt each
+IDLE_LOOPS    = ("well",)   # loops that may sit on a rail with abs(T) below 1
 
 
 class MeasureError(Exception):
@@ -440,14 +441,32 @@ def loop_margin(name, table):
     return 180 + math.degrees(angle), crossover, magnitude[0]
 
 
+def idle_loop(name, table):
+    """True when a loop of IDLE_LOOPS stays below unity gain at every frequency."""
+    if name not in IDLE_LOOPS:
+        return False
+    freq, real, imag = increasing(table["freq"], table["re"], table["im"],
+                                  name=f"{name} loop freq")
+    return bool(np.all(np.abs(real + 1j * imag) < 1))
+
+
 def loop_figures(*tables):
-    """Worst phase margin over LOOPS, one T table each in the same order."""
+    """Worst phase margin over the active LOOPS, one T table each in the same order.
+
+    A loop of IDLE_LOOPS whose gain stays below one at every frequency has
+    no crossover and cannot ring; it is printed as idle and has no margin.
+    """
     if len(tables) != len(LOOPS):
         raise MeasureError(f"{len(tables)} loop tables, {len(LOOPS)} loops")
-    loops = {name: loop_margin(name, table) for name, table in zip(LOOPS, tables)}
-    worst = min(LOOPS, key=lambda name: loops[name][0])
+    idle = {name for name, table in zip(LOOPS, tables) if idle_loop(name, table)}
+    loops = {name: loop_margin(name, table) for name, table in zip(LOOPS, tables)
+             if name not in idle}
+    worst = min(loops, key=lambda name: loops[name][0])
     figures = {"phase_margin_deg": loops[worst][0], "fc_mhz": loops[worst][1] / 1e6}
     for name in LOOPS:
+        if name in idle:
+            figures[f"idle_{name}"] = 1
+            continue
         margin, crossover, gain = loops[name]
         figures[f"pm_{name}_deg"] = margin
         figures[f"fc_{name}_mhz"] = crossover / 1e6

@@ -13,13 +13,15 @@
 .include spice/rawmul_trimdac.spice
 .include spice/rawmul_tia.spice
 .include spice/rawmul_outbuf.spice
+.include spice/rawmul_wellbias.spice
+.include spice/rawmul_cmcomp.spice
 
 * The channel with every feedback loop opened at a pair of pins, so that
 * the loop bench breaks each loop on this same netlist.
 .subckt rawmul_open VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
-+ OUTL FBL OUTR FBR NLSA NLS
++ OUTL FBL OUTR FBR NLSA NLS WELLA WELL
 
-* references; every n-well is strapped to VDD
+* references; every n-well outside the core is strapped to VDD
 XVC   VDD VSS VDD VC rawmul_vcgen
 XBIAS VDD VSS VDD VC NB PB NLS NLSA rawmul_bias
 
@@ -30,8 +32,14 @@ XPOLX VDD VSS VDD XN XP rawmul_polinv
 XPOLY VDD VSS VDD YN YP rawmul_polinv
 
 * multiplier core and offset trim
-XCORE VDD VSS VDD XP XN YP YN L R rawmul_core
+XCORE VDD VSS NWC XP XN YP YN L R rawmul_core
 XDAC  VDD VSS VDD VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
+
+* Well bias of the core, forward at slow and cold only, and the return of
+* the common-mode current that it makes the squarer sink
+XWBS  VDD VSS VC NWC WELLA rawmul_wellbias_sense
+XWBD  VDD VSS WELL NWC rawmul_wellbias_drive
+XCM   VDD VSS NWC VC L R rawmul_cmcomp
 
 * current to voltage, current into L lowers OUTN
 XTIAL VDD VSS VDD L OUTL FBL NLS rawmul_tia
@@ -42,8 +50,9 @@ XBUFN VDD VSS OUTL OUTN PB rawmul_outbuf
 XBUFP VDD VSS OUTR OUTP PB rawmul_outbuf
 .ends rawmul_open
 
-* loops closed, TIA output to feedback and servo output to NLS
+* loops closed, TIA output to feedback, servo output to NLS and well
+* sense to its drive
 .subckt rawmul VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 XOPEN VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
-+ OUTL OUTL OUTR OUTR NLS NLS rawmul_open
++ OUTL OUTL OUTR OUTR NLS NLS WELL WELL rawmul_open
 .ends rawmul
