@@ -18,7 +18,8 @@ Riny ys y 50
 * static CMOS pins through 1 kohm, the code source decoded bit by bit
 * The pins are taken from v(vdd), so they ramp with the supply.
 Vcode code 0 dc {code}
-Brng rngs 0 v={rng}*v(vdd)
+Vrsel rsel 0 dc {rng}
+Brng rngs 0 v=v(rsel)*v(vdd)
 Rrng rngs rng 1k
 Bt0 t0s 0 v=v(vdd)*(floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
 Bt1 t1s 0 v=v(vdd)*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))

@@ -6,7 +6,6 @@ RAWMUL range ratio bench
 .include spice/rawmul.spice
 .param vdd0={vdd} vxdc=0.08 vydc=0 yac=0 ysin=0 rng=0
 .param code=32
-.csparam supply={vdd}
 .include benches/channel.inc
 
 .control
@@ -23,9 +22,9 @@ let k = 0
 while k < 4
   let range[k] = sr[k]
   let vy[k] = sy[k]
-  let rk = sr[k]*supply
+  let rk = sr[k]
   let yk = sy[k]
-  alter vrng dc = $&rk
+  alter vrsel dc = $&rk
   alter viny dc = $&yk
   op
   let point = v(outp) - v(outn)

@@ -770,7 +770,8 @@ def test_loop_only_the_well_may_idle():
 def test_loop_well_between_idle_and_active_fails():
     # unity reached above the lowest frequency is neither idle nor a loop with a margin
     good = two_pole(*GOOD)
-    peaked = two_pole(*IDLE) * (1 + 1j * LOOP_FREQ / 10)
+    peaked = 0.3 * (1 + 1j * LOOP_FREQ / 2e3) ** 2 / ((1 + 1j * LOOP_FREQ / 1e5)
+                                                      * (1 + 1j * LOOP_FREQ / 1e7))
     with pytest.raises(MeasureError, match="well loop"):
         measure.loop_figures(*loop_tables(good, good, good, peaked))
 
