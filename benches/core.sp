@@ -6,15 +6,18 @@ RAWMUL core current-mode DC nonlinearity bench
 * xn = VC - vx, and likewise for y. They are referenced to a buffered
 * copy of VC, because a loop through the generator's own node drives VC
 * towards VDD. vout is the core's output current into the held L and R,
-* written as a voltage across 2.2 kohm, the TIA's Rf.
+* written as a voltage across 2.2 kohm, the TIA's Rf. The core's well
+* comes from the channel's well bias, and VC's generator keeps its own
+* well on VDD, as in the channel.
 
 .include spice/rawmul_vcgen.spice
 .include spice/rawmul_core.spice
+.include spice/rawmul_wellbias.spice
 .param vdd0={vdd}
 
 Vdd vdd 0 dc {vdd}
-XVC vdd 0 nw vc rawmul_vcgen
-Vnw nw vdd dc 0
+XVC vdd 0 vdd vc rawmul_vcgen
+XWB vdd 0 vc nw rawmul_wellbias
 Evcb vcb 0 vc 0 1
 
 * sweep sources

@@ -125,14 +125,27 @@ def adder_gains(table, amplitude_a, amplitude_b):
     return gain_a, gain_b
 
 
-def adder_drive(vx, vy, stage_x, stage_y):
-    """v1p, v1n, v2p, v2n about VC; each stage is (input, phase, adder) gains of x or y."""
+def adder_even(table):
+    """Even part of the adder's output at (+-a, +-b): its mean and the part
+    that follows the sign of the inputs' product, from the four sign points."""
+    need(table, quadrants((1, 1)), "adder")
+    pp, pm, mp, mm = (table[key] for key in quadrants((1, 1)))
+    return (pp + pm + mp + mm) / 4.0, (pp + mm - pm - mp) / 4.0
+
+
+def adder_drive(vx, vy, stage_x, stage_y, even=(0.0, 0.0)):
+    """v1p, v1n, v2p, v2n about the idle adders' level; each stage is (input,
+    phase, adder) gains of x or y, and even is adder_even at the same swing."""
     gain_in_x, gain_pol_x, gain_a = stage_x
     gain_in_y, gain_pol_y, gain_b = stage_y
     xn, yn = gain_in_x * vx, gain_in_y * vy
     xp, yp = gain_pol_x * xn, gain_pol_y * yn
-    return (gain_a * xn + gain_b * yn, gain_a * xp + gain_b * yp,
-            gain_a * xn + gain_b * yp, gain_a * xp + gain_b * yn)
+    mean, signed = even
+
+    def add(a, b):
+        return gain_a * a + gain_b * b + mean + signed * float(np.sign(a * b))
+
+    return add(xn, yn), add(xp, yp), add(xn, yp), add(xp, yn)
 
 
 def square_sum(drive):
@@ -412,6 +425,7 @@ def run_blocks(directory, header, netlist, vdd):
     if len(table["vout"]) != len(drives):
         raise MeasureError(f"adder gave {len(table['vout'])} points for {len(drives)}")
     blocks["adder_gains"] = {}
+    blocks["adder_even"] = {}
     for index, pair in enumerate(PAIRS):
         rows = range(4 * index, 4 * index + 4)
         for row, (a, b) in zip(rows, drives[4 * index:4 * index + 4]):
@@ -419,14 +433,18 @@ def run_blocks(directory, header, netlist, vdd):
                 raise MeasureError(f"adder row {row} is not at ({a:.6g}, {b:.6g})")
         signs = dict(zip(quadrants((1, 1)), (table["vout"][row] for row in rows)))
         blocks["adder_gains"][pair] = adder_gains(signs, swings_x[pair[0]], swings[pair[1]])
+        blocks["adder_even"][pair] = adder_even(signs)
 
-    # squarer gates at each point, and the AC drive of a unit vY at vX = +80 mV
+    # squarer gates at each point, with the adders' even part, which the
+    # biased core's squarer turns into output through its unequal P and N;
+    # the axis points and the AC drive of a unit vY at vX = +80 mV take
+    # the linear part alone
     points, drives = [], []
     for pair in PAIRS:
         for point in quadrants(pair):
             points.append(point)
             drives.append(adder_drive(point[0] * FULL_SCALE, point[1] * FULL_SCALE,
-                                      *stages(blocks, pair)))
+                                      *stages(blocks, pair), blocks["adder_even"][pair]))
     for point in AXES:
         points.append(point)
         drives.append(adder_drive(point[0] * FULL_SCALE, point[1] * FULL_SCALE,

@@ -386,3 +386,31 @@ def test_x_and_y_paths_take_their_own_amplifier_gains():
     stage_x, stage_y = model.stages(given, (1, 0.5))
     assert stage_x[:2] == (-0.8, -0.7)
     assert stage_y[:2] == (given["inamp_gain"][0.5], given["polinv_gain"][0.5])
+
+
+def test_adder_even_part_known_answer():
+    # out = -0.5 a - 0.4 b + 2e-3 + 1e-3 sign(ab) at a = 0.07, b = 0.06
+    def out(a, b):
+        return -0.5 * a - 0.4 * b + 2e-3 + 1e-3 * np.sign(a * b)
+    table = {(sa, sb): out(sa * 0.07, sb * 0.06) for sa, sb in model.quadrants((1, 1))}
+    mean, signed = model.adder_even(table)
+    assert mean == pytest.approx(2e-3)
+    assert signed == pytest.approx(1e-3)
+    assert model.adder_gains(table, 0.07, 0.06) == pytest.approx((-0.5, -0.4))
+
+
+def test_adder_even_needs_four_points():
+    with pytest.raises(MeasureError):
+        model.adder_even({(1, 1): 0.0, (1, -1): 0.0, (-1, 1): 0.0})
+
+
+@pytest.mark.parametrize("vx, vy", [(0.08, 0.08), (0.08, -0.08), (-0.04, 0.08)])
+def test_adder_drive_adds_the_even_part_by_input_signs(vx, vy):
+    stage = (-1.0, -1.0, -0.5)
+    plain = model.adder_drive(vx, vy, stage, stage)
+    shifted = model.adder_drive(vx, vy, stage, stage, (2e-3, 1e-3))
+    same = 1 if vx * vy > 0 else -1
+    # v1 adders take x and y of one sign pair, v2 adders of the other
+    expected = (2e-3 + 1e-3 * same, 2e-3 + 1e-3 * same, 2e-3 - 1e-3 * same, 2e-3 - 1e-3 * same)
+    for base, value, extra in zip(plain, shifted, expected):
+        assert value - base == pytest.approx(extra)

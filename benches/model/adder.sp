@@ -3,17 +3,18 @@ rawmul_adder model bench
 * adder.sp    Adder output at the four input signs, and response
 * ----------------------------------------------------------------------
 * The inputs take the full-scale swing of the front end at each sign, as
-* the adders do at the channel's four quadrant points.
+* the adders do at the channel's four quadrant points. The output is
+* taken about va, the idle adders' level.
 
 .include benches/model/refs.inc
 
 * device under test
 VINA a vb dc 0
 VINB b vb dc 0 ac 0
-XADD vdd 0 nw a b out rawmul_adder
+XADD vdd 0 nwc a b out rawmul_adder
 
 * load, one squarer input, the other squarer inputs and L, R at VC
-XSQ  vdd 0 nw out vb vb vb sl sr rawmul_squarer
+XSQ  vdd 0 nwc out va va va sl sr rawmul_squarer
 VSL  sl vb dc 0
 VSR  sr vb dc 0
 
@@ -34,7 +35,7 @@ while k < npoints
   alter vina dc = $&ak
   alter vinb dc = $&bk
   op
-  let point = v(out) - v(vb)
+  let point = v(out) - v(va)
   set result = $curplot
   setplot $table
   let vout[k] = {$result}.point

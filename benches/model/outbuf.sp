@@ -15,8 +15,12 @@ set wr_singlescale
 set wr_vecnames
 
 dc vin @high@ @low@ @step@
+* The gain is taken over the input points that the sweep reached, because
+* rounding can drop the sweep's last point.
 let vout = v(out)
-let gain = (vout[0] - vout[length(vout) - 1]) / (@high@ - @low@)
+let vdrive = v(in)
+let last = length(vout) - 1
+let gain = (vout[0] - vout[last]) / (vdrive[0] - vdrive[last])
 echo "outbuf_gain = $&gain"
 
 alter vin dc = @level@

@@ -3,17 +3,18 @@ rawmul_squarer model bench
 * squarer.sp    Squarer output current into the two TIAs
 * ----------------------------------------------------------------------
 * Each point drives the four gates with the adder outputs that the
-* channel has at one input point. The output is the current into L less
+* channel has at one input point, about the idle adders' level. The output is the current into L less
 * the current into R, each taken between the squarer and its TIA.
 
 .include benches/model/refs.inc
 
 * device under test
-V1P  g1p vb dc 0 ac @ac1p@
-V1N  g1n vb dc 0 ac @ac1n@
-V2P  g2p vb dc 0 ac @ac2p@
-V2N  g2n vb dc 0 ac @ac2n@
-XSQ  vdd 0 nw g1p g1n g2p g2n sl sr rawmul_squarer
+V1P  g1p va dc 0 ac @ac1p@
+V1N  g1n va dc 0 ac @ac1n@
+V2P  g2p va dc 0 ac @ac2p@
+V2N  g2n va dc 0 ac @ac2n@
+XSQ  vdd 0 nwc g1p g1n g2p g2n sl sr rawmul_squarer
+XCM  vdd 0 nwc vc sl sr rawmul_cmcomp
 VAL  sl tl dc 0
 VAR  sr tr dc 0
 

@@ -22,7 +22,8 @@ RT2  s2 t2 1k
 RT3  s3 t3 1k
 RT4  s4 t4 1k
 RT5  s5 t5 1k
-XSQ  vdd 0 nw vb vb vb vb dl dr rawmul_squarer
+XSQ  vdd 0 nwc va va va va dl dr rawmul_squarer
+XCM  vdd 0 nwc vc dl dr rawmul_cmcomp
 VAL  dl tl dc 0
 VAR  dr tr dc 0
 
