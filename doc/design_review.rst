@@ -9,7 +9,8 @@ was, the fix (or the reason for none) and the test or run that covers it. Cases 
 are the second set. Cases 18 to 20 came from the first corner runs of the channel, which
 changed the follower bias and the trim DAC's references. Cases 21 to 24 came from the
 review of the revision after the first channel, worked by reading and arithmetic like the
-first set. The failing cases of rows 1 to 17
+first set. Cases 25 to 30 came from a review of the landed design after the model, which
+read the netlists and benches and re-ran the channel's decks. The failing cases of rows 1 to 17
 were worked out by hand from the plan's figures, before any simulation. Figures in the fix
 column are from the schematic, and name their run as the design notes do: (BENCH, CORNER)
 for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) for
@@ -196,3 +197,50 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - not built; only the Y amplifier is to carry it, as its own block, and range_ratio at
        ss cold stays listed
      - power; snr; range_ratio
+   * - 25
+     - The level-shift servo in rawmul_bias has 6 degrees of phase margin at tt and ff hot;
+       a 5 µA, 1 ns kick into NLS rings at 160 MHz
+     - blocks stability
+     - single-finger stages and a 550 Ω zero in series with the servo's MIM; 81.9, 88.0 and
+       78.1 degrees (loop, each corner), and the servo is broken in the loop bench on the
+       channel's own netlist (design note 27)
+     - stability (pm_nls_deg at three corners)
+   * - 26
+     - The start-up bench runs at code 32, where the DAC adds half a step inside the settle
+       band; at code 0 the output settles after 661 to 891 ns
+     - margin on startup
+     - start-up at codes 0 and 63, each against its own operating point; the DAC's replica
+       servo has eight tails and its Miller capacitors moved to the mirror side: 499, 637
+       and 612 ns (startup, each corner, design note 28)
+     - startup at three corners
+   * - 27
+     - The DAC's levels 2·code − 63 have no zero, so a matched part trims to 0.78 % at best,
+       and the span falls below 80 % in seven of 20 samples
+     - blocks offset_trimmed margin and trim_span
+     - a held pair of units gives 4·Iu·(code − 32) with a zero at code 32; references of
+       W = 4, L = 4 devices and a doubled replica drive. trim_span is judged over the 20
+       samples and is still missed (design note 28)
+     - offset_trimmed; trim_span over 20 samples (listed)
+   * - 28
+     - The well loop turns on inside the specification's range (ss, 1.71 V, −20 C, low
+       resistors)
+     - an unplanned bias at one corner
+     - the loop now biases the core's well alone on purpose, with its floor set for 0.24 V
+       at ss cold, its common-mode current returned by rawmul_cmcomp, and its phase margin
+       in the loop bench (design note 25); every other n-well is strapped to VDD
+     - stability (pm_well_deg, active at ss cold); dc_nonlinearity at ss cold
+   * - 29
+     - The high range's 11/16-unit input trips 0.96 mV off VC at tt and 2.58 mV at ss cold,
+       an output term in vX alone that trim cannot remove
+     - margin on the high range
+     - a two-thirds unit of three unit-width devices in series; the vX term is 0.76, 1.01
+       and 1.63 % of the high range's full scale (quadrants_high, each corner, design
+       note 24)
+     - project rows function_high and feedthrough_high at three corners
+   * - 30
+     - At ss cold the unit finger is below threshold at VC, so the core's ±80 mV inputs have
+       no overdrive to use
+     - blocks dc_nonlinearity and thd at ss cold
+     - a front-end gain that follows the overdrive was tried and is worse (design note 22);
+       the core's well is biased forward at ss cold instead (design note 25)
+     - dc_nonlinearity, thd and core_nonlinearity at ss cold

@@ -294,7 +294,7 @@ The ratio is now taken against the standard gain at 80 mV, and the model reads 2
 and 2.038 against the channel's 2.057, 1.940 and 2.037 at tt, ss cold and ff hot (model, each
 corner).
 
-23. A front end whose gain follows the overdrive
+22. A front end whose gain follows the overdrive
 ===============================================
 
 At ss cold the unit finger sits below threshold at VC, and the core's error falls from 6.87 to
@@ -339,7 +339,7 @@ unity. A gain that follows the overdrive needs a linear attenuator in front of t
 inverter, and none was found among the kit's devices that keeps its ratio at unity at tt.
 The front end stays at unity.
 
-24. Cascoded adders and front end
+23. Cascoded adders and front end
 =================================
 
 The upper device of each series pair in the adders' inputs and loads was put on a bias,
@@ -381,20 +381,7 @@ the channel's 1.86 % there would rise. It was not built. The same bias on the co
 the front end (dN 0.65 V, dP 0.60 V) moved their trip points by 3.5 mV at tt and 6.9 mV at ff
 hot, and the front end and core gave 5.53, 8.51 and 9.48 % (scratch, each corner).
 
-25. Forward bias of the core's well alone
-=========================================
-
-With NW of the adders and squarer 0.2 V below VDD and everything else as landed, the core
-with ideal drivers gives 1.16 % at ss cold, and 0.37 % with the drive cut to 0.8 (scratch,
-ss_cold). The core's inverters then trip above VC, so the adders put their outputs above
-the squarer's trip point, and the squarer sinks 64 µA of common-mode current from each of L
-and R, which would lift each TIA output by about 140 mV. Leaving the adders' pMOS offset
-devices on an unbiased well lowered that current only to 55 µA and raised the core's error
-to 2.69 % (scratch, ss_cold). Biasing the front end as well removes the offset but brings
-back the square term of note 12, and a replica that cancels the common-mode current was not
-built.
-
-26. High range of unit-width devices
+24. High range of unit-width devices
 ====================================
 
 The high range's extra input was a single 11/16-unit device, which trips off VC, so in the
@@ -412,15 +399,110 @@ each corner, schematic core). The X amplifier has no range switch and is a plain
 copy stage. The stack still trips 0.7 mV below the fingers at tt and 1.3 mV at ff hot
 (scratch, amplifier alone).
 
-27. Well loop removed
+25. Forward bias of the core's well
+===================================
+
+The well loop of note 12 biased every inverter, and at ss, 1.71 V, −20 C with low resistors
+it turned on inside the specification's range (replica 3.50 µA against a floor of 3.41 µA).
+It now biases the core alone. With NW of the adders and squarer 0.2 V below VDD and
+everything else as landed, the core with ideal drivers gives 1.16 % at ss cold against 6.87 %
+(scratch, ss_cold), because the forward bias gives the core's inverters the overdrive that
+ss cold takes away. At tt the same bias would help too (1.90, 1.39 and 0.99 % at 0.1, 0.2
+and 0.3 V, scratch), but the loop holds the bias off there, because the replica already
+clears its floor and the common-mode current would cost power.
+
+The biased core trips above VC while the front end still drives it from VC, so the adders
+sit above the squarer's trip point and the squarer sinks a common-mode current from L and
+R, 64 µA a side at 0.2 V (scratch, ss_cold). Carried by the TIAs, it lifted their outputs and
+left the channel at 5.78 % (scratch, ss_cold, five vX curves, against 7.97 % unbiased); a
+bench-only current of the same size into L and R brought it to 2.52 % at 0.2 V and 1.97 % at
+0.3 V (same scratch bench). Leaving the adders' pMOS offset devices on an unbiased well did
+not remove the current (55 µA, 2.69 % core). rawmul_cmcomp now returns it: a one-finger slice
+of an adder with its input at VC and a one-eighth slice of a squarer inverter on the same
+well measure it, and a PMOS mirror puts sixteen copies into each of L and R. It can only
+source, so it is off wherever the well sits at VDD. Its slice trips 5.7 mV above the real
+adders at ss cold, so it returns a little too much and L sits 10.6 mV above VC there
+(scratch, ss_cold); a two-finger slice halved that but cost 0.1 mW at tt.
+
+The floor is now four segments of l = 20 µm, and the loop holds the well 0.24 V below VDD at
+ss cold and at VDD at tt and ff hot (scratch operating points). The loop is in the loop bench
+(pm_well_deg), where it has 63.3 degrees at ss cold (loop, ss_cold) and is idle at tt and ff
+hot. With the well biased the core alone gives 1.01 % at ss cold (core, ss_cold, extracted
+core), and the quadrant error there is 2.26 % (quadrants, ss_cold).
+
+26. Model of the biased core
+============================
+
+With the core's well biased the model's K came out 10.8 % above the channel's at ss cold
+(model, ss_cold). The squarer's P and N are then unequal, so the even part of the adders'
+output (−3.0 mV for inputs of one sign and +3.5 mV for inputs of opposite signs at full
+scale, model bench adder, ss_cold), which a linear adder gain leaves out, reaches the output.
+The adder bench now takes its output about the idle adders' level, the model bench adds
+each pair's even part to the squarer's drive, and the squarer bench carries the
+common-mode return. A second fault showed up on the way: the follower bench took its gain
+over the swing it asked for, and when rounding dropped the DC sweep's last point the gain
+read 0.477 instead of 0.954. It now divides by the input points that the sweep reached. The
+model's K is within 0.05 % of the channel's at tt and 1.14 % at ss cold (model, each corner).
+
+27. Level-shift servo
 =====================
 
-The well loop of note 12 was held off at the corners by its floor, and at ss, 1.71 V,
-−20 C with low resistors it turned on inside the specification's range (replica 3.50 µA
-against a floor of 3.41 µA). Its forward bias makes the channel worse (note 12), so the
-block was removed and every n-well of the inverters is strapped to VDD in rawmul.
+The servo that drives NLS had about 6 degrees of phase margin at tt and ff hot: its three
+four-finger inverter stages put a second pole near 45 MHz, and a 5 µA, 1 ns kick into NLS
+rang at 160 MHz (design review). The stages are now single fingers, which moves that pole to
+about 100 MHz, and a 550 Ω segment in series with the 40 × 40 µm MIM adds a zero near
+90 MHz. Single fingers without the resistor gave 41 degrees and a two-finger middle stage 58.8
+(scratch loop deck, tt). The margin is 81.9, 88.0 and 78.1 degrees at tt, ss cold and ff hot
+(loop, each corner, extracted core), and 77.2 to 87.6 degrees at four crossings (scratch).
+The servo's loop is now broken in the loop bench on the channel's own netlist, through pin
+pairs of rawmul_open, so a change to rawmul.spice reaches the stability row. The single
+fingers cut the bias block's current and the channel's power at tt from 11.72 to 11.29 mW
+(power, tt).
 
-22. DC nonlinearity
+28. Trim DAC zero level, references and start
+=============================================
+
+The DAC's levels were 2·code − 63 units, so a matched part trimmed only to 0.78 % of full
+scale. One pair of units is now held at the low state, so the output is 4·Iu·(code − 32)
+and code 32 is zero. The DAC started slowly at code 0 (661 to 891 ns at the three corners,
+figures of the design review) because its reference servos slewed from tails of two NB copies; the replica servo
+now has eight, and both Miller capacitors sit on the mirror side. The start-up bench runs at
+codes 0 and 63, each settled against its own operating point: 499, 637 and 612 ns at tt, ss
+cold and ff hot (startup, each corner). Over 20 mismatch samples the span ranged from 52.9 to
+133.5 %. Most of that spread came from the replica, whose current is a small difference of
+large ones, not from the single-device references: doubling dV to about 180 mV with half the
+replica, and references of W = 4, L = 4 devices, brought the span to 77.4 to 110.3 % over 20
+samples at tt (scratch seeds), but the span's ratio from ss cold to ff hot rose to 1.59,
+wider than the row's window of 1.575, so the nominal span is 80.1 % at ss cold and 127.2 %
+at ff hot (scratch). The row trim_span is now judged over the 20 samples and is listed.
+
+29. A TIA with a loop gain of several hundred
+=============================================
+
+The TIA's inverter was replaced by two inverter stages driving the level-shift sink as the
+output stage, with Miller compensation of 0.7 pF and 1.8 kΩ. Its loop gain is 248, 1216 and
+53 at tt, ss cold and ff hot (loop, each corner), and L and R stay within 2 mV of VC at tt and
+ss cold. But the channel's bandwidth at ss cold fell from 160 to 112 MHz (ac, ss_cold), the
+R loop kept 59.97 degrees (loop, ss_cold, with the biased core), L and R sat 6 to 7 mV off VC
+at ff hot, and THD at ss cold was 1.20 % against 1.23 % without it (thd, ss_cold). A grid of
+177 compensations at ss cold gave at most 35 degrees for the three-stage form without the
+diode-loaded first stage. Two inverter stages of unit stacks have about 0.75 GHz of
+gain-bandwidth at ss cold, so a loop gain of 20 at 60 degrees and a 200 MHz TIA do not fit
+in 950 µA there. The landed TIA is kept, and its loop gain stays listed.
+
+30. THD at ss cold
+==================
+
+THD at ss cold is 1.23 % with the biased core (thd, ss_cold, extracted core). At vX = +80 mV
+the channel's DC transfer in vY has a2/a1 of 0.079 /V and a3/a1 of −0.28 /V², worth about
+0.3 % of THD (scratch, ss_cold), but at 10 MHz the second harmonic is 0.90 % and the third
+0.64 % (scratch transient, ss_cold). Node by node, the Y amplifier's output already carries
+0.71 % of second and its phase inverter's output 1.15 % of third harmonic at 10 MHz,
+against 0.9 % and 0.67 % predicted by their DC transfers, so the front end's own distortion at
+ss cold sets the figure. Holding the core's well by an ideal source did not change it (1.12 %
+against 1.11 %, scratch). The row stays listed.
+
+31. DC nonlinearity
 ===================
 
 The limit is 3 % at every corner. The three attempts below were made at tt.

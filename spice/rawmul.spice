@@ -17,9 +17,10 @@
 .include spice/rawmul_cmcomp.spice
 
 * The channel with every feedback loop opened at a pair of pins, so that
-* the loop bench breaks each loop on this same netlist.
+* the loop bench breaks each loop on this same netlist, and the core's
+* well NWC brought out for the benches.
 .subckt rawmul_open VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
-+ OUTL FBL OUTR FBR NLSA NLS WELLA WELL
++ OUTL FBL OUTR FBR NLSA NLS WELLA WELL NWC
 
 * references; every n-well outside the core is strapped to VDD
 XVC   VDD VSS VDD VC rawmul_vcgen
@@ -54,5 +55,5 @@ XBUFP VDD VSS OUTR OUTP PB rawmul_outbuf
 * sense to its drive
 .subckt rawmul VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 XOPEN VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
-+ OUTL OUTL OUTR OUTR NLS NLS WELL WELL rawmul_open
++ OUTL OUTL OUTR OUTR NLS NLS WELL WELL NWC rawmul_open
 .ends rawmul

@@ -31,11 +31,10 @@ XMP1    G     A     gp    NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32  
 XMP2    gp    A     VDD   NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * Miller compensation with a nulling resistor
-* The zero near 700 kHz cancels the pole that the channel's wells and
-* junctions put on NW; without it the phase margin is about 25 degrees.
+* The zero near 1.4 MHz cancels the pole that the core's well puts on
+* NW. With two segments the loop kept only 58 degrees at ss cold.
 XCC     A     cz    sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6   $ about 1 pF
-XRZ1    cz    rz1   VSS  sky130_fd_pr__res_high_po_0p35 l=104   $ 2 segments, 225 kohm at ss cold
-XRZ2    rz1   G     VSS  sky130_fd_pr__res_high_po_0p35 l=104
+XRZ1    cz    G     VSS  sky130_fd_pr__res_high_po_0p35 l=104   $ one segment, about 112 kohm at ss cold
 
 * wire loads
 CwA   A   VSS 3f

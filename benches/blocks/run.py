@@ -31,10 +31,10 @@ CROSSINGS = {
     "tt_r_high":       ("tt", 1.80,  27, "high",    "high",    "high", "high"),
 }
 CORNERS.update(CROSSINGS)
-SHORT = ["tia", "outbuf", "bias", "frontend"]
+SHORT = ["tia", "outbuf", "bias", "frontend", "wellbias"]
 
 BENCHES = ["frontend", "tia", "outbuf", "bias", "trimdac", "noise", "linearity",
-           "linearity_channel"]
+           "linearity_channel", "wellbias"]
 # benches run only when --benches names them
 ON_REQUEST = ["step"]
 LIB_LINE = re.compile(r"^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", re.M)
