@@ -425,9 +425,14 @@ adders at ss cold, so it returns a little too much and L sits 10.6 mV above VC t
 (scratch, ss_cold); a two-finger slice halved that but cost 0.1 mW at tt.
 
 The floor is now four segments of l = 20 µm, and the loop holds the well 0.24 V below VDD at
-ss cold and at VDD at tt and ff hot (scratch operating points). The loop is in the loop bench
-(pm_well_deg), where it has 63.3 degrees at ss cold (loop, ss_cold) and is idle at tt and ff
-hot. With the well biased the core alone gives 1.01 % at ss cold (core, ss_cold, extracted
+ss cold, 0.31 V at ss cold with low resistors and at VDD at tt, ff hot and the other crossings
+(block wellbias, each corner). The loop is in the loop bench (pm_well_deg). With the nulling
+resistor of the old loop (two segments) it had 63.3 degrees at full scale (loop, ss_cold) but
+58.3 at zero input (block wellbias, ss_cold, with the core's extracted well capacitance of
+0.73 pF added to the schematic); with one segment it has 82.9 degrees at full scale (loop,
+ss_cold) and 82.1 and 85.2 degrees at zero input at ss cold and ss cold with low resistors
+(block wellbias). A capacitor on the comparator's input instead made the loop unstable
+(−60 degrees, block wellbias, ss_cold). It is idle at tt and ff hot. With the well biased the core alone gives 1.01 % at ss cold (core, ss_cold, extracted
 core), and the quadrant error there is 2.26 % (quadrants, ss_cold).
 
 26. Model of the biased core
