@@ -20,9 +20,10 @@ replica inverter and needs no bias current of its own.
    Y ─50Ω─►[inamp −1|−2]─yn─►[polinv −1]─yp──┼──►│ adders  v1p = −(xn + yn)/2 ...       │
                ▲ RANGE                        │   │ squarer, four split-gate inverters   │
    vcgen    ─► VC pin                         │   └──────────┬───────────────┬──────────┘
-   wellbias ─► NW, n-well of the inverters    │        L     │               │  R
+   wellbias ─► NWC, the core's n-well         │        L     │               │  R
+   cmcomp   ─► common-mode return into L, R  │              │               │
    bias     ─► PB, NLS, NB                    │              │               │
-   T5..T0 ─►[trimdac, squarer replica]── (2·code − 63) steps into L, R       │
+   T5..T0 ─►[trimdac, squarer replica]── 4·(code − 32) units into L, R      │
                                           [tia, Rf 2.2 kΩ, level shift]  [tia]
                                           └─►[outbuf]─► OUTN             └─►[outbuf]─► OUTP
 
@@ -31,8 +32,11 @@ v1p, v1n, v2p and v2n, and the squarer's four split-gate inverters put (βn + β
 which is proportional to vX·vY, into the difference of the currents into L and R. Two inverter
 transimpedance amplifiers hold L and R at VC and turn the currents into voltages, which two
 PMOS followers buffer onto the outputs. A 6-bit current-steering DAC, whose unit follows a
-replica of the squarer's full-scale current, trims the output offset. The RANGE pin doubles the
-gain of the Y amplifier for a ±40 mV high-sensitivity range.
+replica of the squarer's full-scale current, trims the output offset, with code 32 as its zero.
+The RANGE pin doubles the gain of the Y amplifier for a ±40 mV high-sensitivity range. At slow
+process and cold, where the unit finger has no overdrive left at VC, a well loop biases the
+core's n-well forward by about 0.24 V, and a replica returns the common-mode current that the
+biased squarer then sinks from L and R. Every other n-well is on VDD.
 
 2. Pins
 =======
@@ -111,19 +115,21 @@ specification sets on the extracted core were simulated with rawmul_core drawn a
    * - Run
      - Command
      - Circuit
-   * - A
-     - the whole ``signoff run signoff/rawmul.toml`` at commit ca4d24e
+   * - W
+     - the whole ``signoff run signoff/rawmul.toml`` at commit a8a355b, which took the DC
+       sweep point by point and had the well loop's earlier nulling resistor
      - extracted core
-   * - B
-     - ``signoff sim signoff/rawmul.toml BENCH --corner CORNER --schematic`` at commit 632c115,
-       whose channel is the same as at ca4d24e
-     - schematic
-   * - C
-     - ``python3 benches/blocks/run.py --benches step tt ss_cold ff_hot`` at commit ca4d24e
-     - schematic
-   * - M
-     - ``make records`` at commit ce2bae3, which runs the model bench at each corner
-     - model, against the extracted core
+   * - D
+     - ``signoff sim signoff/rawmul.toml dcsweep --corner CORNER`` with the ramped sweep, at
+       this landing
+     - extracted core
+   * - L
+     - ``signoff sim signoff/rawmul.toml loop --corner ss_cold`` at this landing
+     - extracted core
+   * - S
+     - ``signoff sim signoff/rawmul.toml trim --corner CORNER --samples 0`` at this landing
+       (ss_cold, ff_hot), and a scratch run of the trim deck (tt)
+     - extracted core
 
 The table below gives the channel's figures at the three sign-off corners. A blank cell is a
 corner that the specification does not set for that row.
@@ -141,153 +147,145 @@ corner that the specification does not set for that row.
    * - Full scale FS
      - reported
      - 160.6 mV
-     - 100.5 mV
-     - 68.0 mV
-     - A
+     - 99.2 mV
+     - 67.8 mV
+     - W
    * - K, least squares over the DC sweep
      - reported
-     - 25.15 /V
-     - 15.49 /V
+     - 25.13 /V
+     - 15.34 /V
      - 10.72 /V
-     - A
+     - D
    * - Quadrant error
      - at most 10 %
-     - 0.37 %
-     - 2.33 %
-     - 1.44 %
-     - A
+     - 0.51 %
+     - 1.97 %
+     - 2.05 %
+     - W
    * - DC nonlinearity
      - at most 3 %
-     - 4.53 % (missed)
-     - 8.10 % (missed)
-     - 1.86 %
-     - A
+     - 4.61 % (missed)
+     - 1.60 %
+     - 2.04 %
+     - D
    * - THD, 80 mV at 10 MHz on vY
      - at most 1 %
-     - 0.528 %
-     - 1.141 % (missed)
-     - 0.241 %
-     - A
-   * - THD, 80 mV at 10 MHz on vY
-     - at most 1 %
-     - 0.526 %
-     - 1.042 % (missed)
-     - 0.375 %
-     - B
+     - 0.527 %
+     - 1.232 % (missed)
+     - 0.201 %
+     - W
    * - THD, stretch goal
      - at most 0.3 %
-     - 0.528 % (missed)
+     - 0.527 % (missed)
      -
      -
-     - A
+     - W
    * - −3 dB bandwidth from vY
      - at least 100 MHz
      - 515 MHz
-     - 160 MHz
-     - 674 MHz
-     - A
-   * - −3 dB bandwidth from vY
-     - at least 100 MHz
-     - 588 MHz
-     - 197 MHz
-     - 732 MHz
-     - B
+     - 173 MHz
+     - 670 MHz
+     - W
    * - Bandwidth, stretch goal
      - at least 300 MHz
      - 515 MHz
      -
      -
-     - A
-   * - Gain peaking
-     - reported
-     - 0 dB
-     - 0 dB
-     - 0 dB
-     - A
-   * - Settling to 1 % of a full-scale vY step
-     - reported
-     - 3.6 ns
-     - 13.3 ns
-     - 2.2 ns
-     - C
+     - W
    * - Range ratio, high over standard
      - 1.92 to 2.08
-     - 2.057
-     - 1.940
+     - 2.050
+     - 1.931
      - 2.037
-     - A
+     - W
+   * - High-range quadrant error
+     - at most 10 %
+     - 2.21 %
+     - 1.45 %
+     - 3.11 %
+     - W
+   * - High-range output in vX alone
+     - at most 2 % of its FS
+     - 0.79 %
+     - 0.88 %
+     - 1.64 %
+     - W
    * - Offset after trim, worst of 20 samples
      - at most 1 % of FS
-     - 0.81 %
+     - 0.70 %
      -
      -
-     - A
+     - W
    * - Offset before trim, sigma of 20 samples
      - reported
-     - 7.23 % of FS
+     - 8.58 % of FS
      -
      -
-     - A
-   * - Offset at code 32, nominal
-     - reported
-     - 1.26 mV
-     - 0.74 mV
-     - 0.68 mV
-     - A
-   * - Trim span, code 0 to 63
+     - W
+   * - Trim span, 20 samples
      - 80 to 126 % of FS
-     - 98.1 %
-     - 85.0 %
-     - 122.2 %
-     - A
+     - 82.3 to 110.8 %
+     -
+     -
+     - W
+   * - Trim span, nominal
+     - 80 to 126 % of FS
+     - 94.7 %
+     - 80.5 %
+     - 127.0 % (missed)
+     - S
    * - SNR, 1 kHz to 100 MHz, worst of four points
      - at least 50 dB
-     - 51.69 dB
+     - 51.73 dB
      -
      -
-     - A
+     - W
    * - Output noise at (+80, +80) mV
      - reported
-     - 418 µV rms
+     - 416 µV rms
      -
      -
-     - A
+     - W
    * - Supply power at full scale
      - at most 12 mW
-     - 11.72 mW
+     - 11.43 mW
      -
      -
-     - A
-   * - TIA phase margin, worse loop
+     - W
+   * - Phase margin, worst loop
      - at least 60°
-     - 62.9°
-     - 66.5°
-     - 79.1°
-     - A
-   * - Start-up, VC within 2 mV and output within 1 % of FS
+     - 62.8°
+     - 68.8°
+     - 78.1°
+     - W, L
+   * - Start-up at codes 0 and 63
      - at most 1000 ns
-     - 104 ns
-     - 136 ns
-     - 751 ns
-     - A
+     - 512 ns
+     - 658 ns
+     - 620 ns
+     - W
    * - Model K against the channel's K
      - at most 5 %
-     - 0.08 %
-     - 0.56 %
-     - 0.15 %
-     - M
+     - 0.05 %
+     - 2.45 %
+     - 0.47 %
+     - W
 
 The trimmed offset, the spread before trim, the noise and the power are set at tt alone. The
-DC nonlinearity, at tt and ss_cold, and the THD at ss_cold miss their limits, and three
-recorded attempts each at tt and ss_cold have not closed them (design notes, section on DC
-nonlinearity). The error is a cubic compression in vY that every stage adds to at tt, and the
-adders' cubic term at ss cold.
+DC nonlinearity at tt, the THD at ss_cold and the nominal trim span at ff_hot miss their limits
+and are listed with their attempts (design notes, sections on THD, trim and DC nonlinearity).
+Run W read the DC nonlinearity point by point as 4.61, 1.56 and 2.04 %. The error at tt is a
+cubic compression in vY that every stage adds to; the core's well bias that closed ss cold is
+held off at tt.
 
 5. Typical characteristics
 ==========================
 
 The plots below are made by benches/plots.py from the data of runs A, C and M, with
-``make plots``. Each plot's footnote names its run.
+``make plots``. Each plot's footnote names its run. Runs A (the whole signoff run at commit
+ca4d24e), C (the step bench on the schematic at ca4d24e) and M (``make records`` at ce2bae3)
+are of the design before the core's well bias, the split Y amplifier, the level-shift servo and
+the trim DAC changes; the plots were not made again for this landing.
 
 .. figure:: dc_transfer.png
 
@@ -418,7 +416,8 @@ itself, with the extracted core, at the same input points, runs the model in Ica
 points, and prints k_error_pct, the difference of the two Ks from the four quadrant points at
 ±80 mV over the channel's. It runs the model's testbench with the fitted parameters too.
 
-The fitted parameters are given below (run M). The block gains are printed for reference.
+The fitted parameters are given below (run M, of the design before this landing; the model
+bench of run W gives the K errors of section 4). The block gains are printed for reference.
 QX, QY and OFFSET are zero to within rounding, because the schematic blocks are symmetric.
 
 .. list-table::
@@ -543,18 +542,18 @@ check of run A).
 The items below were not run or are not built, and are listed in the project's pending list
 with their figures.
 
-* The DC nonlinearity at tt and ss_cold and the THD at ss_cold miss their limits after three
-  recorded attempts at each, and the drawn core's own nonlinearity misses the project's 1.7 %
-  at tt and ss_cold.
+* The DC nonlinearity at tt, the THD at ss_cold and the nominal trim span at ff_hot miss their
+  limits after the recorded attempts, and the drawn core's own nonlinearity misses the
+  project's 1.7 % at tt.
+* A front-end gain that follows the overdrive was tried and not built; the core's well bias
+  stands in for it at ss cold.
 * The TIA's loop gain is 5.6 at tt against a budget of 20, and the balance of N and P strength
   in the front end is measured only.
-* The n-well bias loop is built but held off at every corner, so its stability was shown only
-  with an earlier floor.
+* The trim DAC's two servos are shown stable in scratch runs only, not in the loop bench.
 * Mismatch was simulated at tt alone, as the specification sets it, and only the core is drawn
   and extracted; the other blocks are simulated on the schematic.
-* The block record of ``make blocks`` lacks the trim DAC bench and the channel half of the
-  linearity bench, which timed out on a loaded machine.
-* The step response and the schematic bandwidth and THD come from the schematic, not from the
-  extracted core.
+* The block record of ``make blocks`` is from the design before this landing, apart from the
+  well bias bench, and the plots and the model parameter table of section 7 were not remade.
+* The step response comes from the schematic, not from the extracted core.
 * The model carries no noise, no supply or temperature dependence within a corner, no mismatch
   and no second pole.

@@ -563,3 +563,51 @@ gives a cubic coefficient of -0.8 /V², the phase inverter adds -0.7, the adders
 squarer -0.6 (scratch, tt, node voltages of the dcsweep deck). The stages' finite intrinsic
 gain (about 27) and their gds nonlinearity cause it. A stage with more intrinsic gain, or an
 expanding stage, are the next attempts.
+
+Six more attempts were made after the model, with the levers of architecture section 10. The
+table gives each with its best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 4
+     - front-end gain that follows the overdrive, three sizings (note 22)
+     - at best 4.13 % at tt and 5.76 % at ss cold, against 3.83 and 8.13 % landed (scratch,
+       front end and core)
+   * - 5
+     - cascoded adders, four biases (note 23)
+     - core 1.78 % at tt and 3.32 % at ss cold, but 1.24 to 2.08 % at ff hot (scratch, core)
+   * - 6
+     - cascoded front end (note 23)
+     - 5.53, 8.51 and 9.48 % (scratch, front end and core)
+   * - 7
+     - TIA with a loop gain of several hundred (note 29)
+     - not kept: bandwidth 112 MHz and 59.97 degrees at ss cold
+   * - 8
+     - core's well biased forward at ss cold, common-mode current returned (note 25)
+     - 1.56 % at ss cold, 4.61 % at tt, 2.04 % at ff hot (dcsweep, whole signoff run,
+       extracted core)
+   * - 9
+     - the same, well bias at tt too (scratch, core alone only)
+     - core 1.39 % at tt at 0.2 V, but 161 µA of common-mode current a side, 0.58 mW
+
+The row is now met at ss cold and ff hot and missed at tt, where the well loop is off. The
+core_nonlinearity row is met at ss cold (1.01 %) and ff hot (0.16 %) and missed at tt
+(2.46 %, core, each corner, extracted core).
+
+32. DC sweep time
+=================
+
+Every point of the DC sweep falls back to gmin stepping (note 11), and with the well loop and
+the common-mode return it took 52 minutes of a 60-minute limit at ss cold in a whole signoff
+run. The bench now drives each vY sweep as a ramp of 80 mV/µs from −90 mV, after 1 µs at the
+start, and reads it on the 5 mV grid from −80 to +80 mV; the ramp is 300 times slower than the
+slowest loop, and the output lags the input by about 0.2 mV, which moves no slope. The ramp
+gives 4.612, 1.601 and 2.042 % against 4.611, 1.558 and 2.041 % for the DC sweep at tt, ss
+cold and ff hot (dcsweep, each corner, extracted core; the ss cold DC figure is from the
+whole run before the well loop's nulling resistor was halved), and takes about 7 minutes a
+corner. A first ramp that started at −80 mV read 4.98 % at ss cold, because the first point
+lay on the ramp's start.

@@ -10,13 +10,14 @@ section III.B). The channel runs from 1.71 to 1.89 V over −20 to 105 C with nf
 pfet_01v8, res_high_po and cap_mim_m3_1 only.
 
 ```
- X ─50Ω─►[inamp −1]──xn──►[polinv −1]──xp──┐   ┌──────── rawmul_core (drawn) ─────────┐
- Y ─50Ω─►[inamp −1|−2]─yn─►[polinv −1]─yp──┼──►│ adders  v1p = −(xn + yn)/2 ...       │
-             ▲ RANGE                        │   │ squarer, four split-gate inverters   │
- vcgen    ─► VC pin                         │   └──────────┬───────────────┬──────────┘
- wellbias ─► NW, n-well of the inverters    │        L     │               │  R
- bias     ─► PB, NLS, NB                    │              │               │
- T5..T0 ─►[trimdac, squarer replica]── (2·code − 63) steps into L, R       │
+ X ─50Ω─►[inamp −1]────────xn─►[polinv −1]──xp──┐   ┌──────── rawmul_core (drawn) ─────────┐
+ Y ─50Ω─►[inamp_range −1|−2]yn─►[polinv −1]─yp──┼──►│ adders  v1p = −(xn + yn)/2 ...       │
+             ▲ RANGE                             │   │ squarer, four split-gate inverters   │
+ vcgen    ─► VC pin                              │   │ n-well NWC                           │
+ wellbias ─► NWC, forward at slow and cold       │   └──────────┬───────────────┬──────────┘
+ cmcomp   ─► returns the biased core's common-mode current into L and R
+ bias     ─► PB, NLS, NB                         │        L     │               │  R
+ T5..T0 ─►[trimdac, squarer replica]── 4·(code − 32) units into L, R         │
                                         [tia, Rf 2.2 kΩ, level shift]  [tia]
                                         └─►[outbuf]─► OUTN             └─►[outbuf]─► OUTP
 ```
@@ -25,13 +26,16 @@ Every inverter is built of the same finger (2/0.15 N and 8/0.15 P, each a series
 least four fingers a device), so each stage is biased at the replica's trip point VC. The
 squarer's NMOS are stacks of four 4/0.15 devices, the unit's β at four times its gate area,
 to cut their flicker noise. The input amplifiers and phase inverters run at unity gain with a
-load that is a copy of their input, and the adders at −1/2 on each input. The n-wells of all
-these PMOS are on NW, which rawmul_wellbias holds at VDD while a PMOS replica carries more
-than a resistor-defined floor. The floor is set so that the loop stays off over the
-specification's range (design note 12). The trim DAC's unit current follows a replica of the
-squarer's full-scale current, so the trim span holds at every corner. Each TIA brings its
-feedback node out as FB, which rawmul ties to OUT, so that the loop bench can open the loop
-there.
+load that is a copy of their input, and the adders at −1/2 on each input. The Y amplifier
+doubles its gain with RANGE high by switching off half of its load and switching in a
+two-thirds unit of three unit-width devices in series. Every n-well is on VDD except the
+core's, NWC, which rawmul_wellbias biases forward where a PMOS replica at VC carries less than
+a resistor-defined floor, about 0.24 V at ss cold and none at tt and ff hot. The biased core
+trips above VC, so the squarer then sinks a common-mode current from L and R, which
+rawmul_cmcomp measures on a slice of an adder and a squarer inverter and returns through a
+PMOS mirror. The trim DAC's unit follows a replica of the squarer's full-scale current, and
+code 32 is its zero. rawmul is a thin wrapper of rawmul_open, which brings each feedback loop
+out at a pair of pins so that the loop bench breaks every loop on the channel's own netlist.
 
 rawmul_core is drawn by layout/rawmul_core.py in one common-centroid array of two rows: each
 adder in two halves and the squarer's four inverters, the lower row the upper turned by 180
@@ -44,64 +48,52 @@ after `make gds`.
 ## 1. Results
 
 The table below gives the channel's figures at the three sign-off corners, in the standard
-range and at trim code 32 unless the row says otherwise. The extracted figures come from the
-whole `signoff run signoff/rawmul.toml` at commit ca4d24e (the circuit is the same as at
-632c115, whose CI run gave the same figures), with rawmul_core drawn and extracted
-(capacitance only) and every other block on the schematic.
-The schematic figures of the rows that the specification sets on the extracted core come
-from `signoff sim signoff/rawmul.toml BENCH --corner CORNER --schematic` at the same commit.
-The schematic dc_nonlinearity would come from the whole-channel netlist of the
-linearity_channel block bench, which timed out on a loaded machine and was not run again.
-The model rows come from `make records` at commit ce2bae3, which runs the model bench at each
-corner: the model, fitted from block simulations on the schematic, against the channel with
-the extracted core. The datasheet, doc/datasheet.rst, gives every figure with its run, the
-model's parameters at each corner and the typical curves.
+range and at trim code 32 unless the row says otherwise. They come from a whole
+`signoff run signoff/rawmul.toml` at commit a8a355b (run W), with rawmul_core drawn and
+extracted (capacitance only) and every other block on the schematic, except the DC
+nonlinearity, which comes from `signoff sim signoff/rawmul.toml dcsweep --corner CORNER` with
+the ramped DC sweep of design note 32 at the landing commit (run D). Run W used the DC sweep
+itself, with 4.61, 1.56 and 2.04 %, and the well loop's earlier nulling resistor; the loop
+figures at ss cold are from `signoff sim signoff/rawmul.toml loop --corner ss_cold` at the
+landing commit. The closing CI run of this landing gives the same rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt, quadrant error | at most 10 % | 0.37 % | | | quadrants, extracted | met |
-| function, quadrant error | at most 10 % | 0.37 % | 2.33 % | 1.44 % | quadrants, extracted | met |
-| dc_nonlinearity | at most 3 % | 4.53 % | 8.10 % | 1.86 % | dcsweep, extracted | missed |
-| dc_nonlinearity | at most 3 % | not run | not run | not run | block linearity_channel, schematic | timed out in `make blocks` |
-| thd | at most 1 % | 0.528 % | 1.141 % | 0.241 % | thd, extracted | missed at ss_cold |
-| thd | at most 1 % | 0.526 % | 1.042 % | 0.375 % | thd, schematic | missed at ss_cold |
-| bandwidth | at least 100 MHz | 515 MHz | 160 MHz | 674 MHz | ac, extracted | met |
-| bandwidth | at least 100 MHz | 588 MHz | 197 MHz | 732 MHz | ac, schematic | met |
-| range_ratio | 1.92 to 2.08 | 2.057 | 1.940 | 2.037 | range, extracted | met |
-| offset_trimmed, worst of 20 samples | at most 1 % | 0.81 % | | | trim, extracted | met |
-| offset_untrimmed, sigma of 20 samples | reported | 7.23 % | | | trim, extracted | reported |
-| snr, worst of four points | at least 50 dB | 51.69 dB | | | noise, extracted | met |
-| power | at most 12 mW | 11.72 mW | | | power, extracted | met |
-| stability, phase margin | at least 60 deg | 62.9 deg | 66.5 deg | 79.1 deg | loop, extracted | met |
-| startup | at most 1000 ns | 104 ns | 136 ns | 751 ns | startup, extracted | met |
-| trim_span, project row | 80 to 126 % | 98.1 % | 85.0 % | 122.2 % | trim, extracted, nominal | met |
-| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 2.46 % | 7.11 % | 0.16 % | core, extracted core alone | missed at tt and ss_cold |
-| model_k, model K against the channel's | at most 5 % | 0.08 % | 0.56 % | 0.15 % | model | met |
-| DC nonlinearity of the model's surface | reported | 4.34 % | 3.07 % | 0.74 % | model records | reported |
-| thd_stretch | at most 0.3 % | 0.528 % | | | thd, extracted | missed (stretch) |
-| bandwidth_stretch | at least 300 MHz | 515 MHz | | | ac, extracted | met (stretch) |
+| function_tt, quadrant error | at most 10 % | 0.51 % | | | W | met |
+| function, quadrant error | at most 10 % | 0.51 % | 1.97 % | 2.05 % | W | met |
+| dc_nonlinearity | at most 3 % | 4.61 % | 1.60 % | 2.04 % | D | missed at tt |
+| thd | at most 1 % | 0.527 % | 1.232 % | 0.201 % | W | missed at ss_cold |
+| bandwidth | at least 100 MHz | 515 MHz | 173 MHz | 670 MHz | W | met |
+| range_ratio | 1.92 to 2.08 | 2.050 | 1.931 | 2.037 | W | met |
+| offset_trimmed, worst of 20 samples | at most 1 % | 0.70 % | | | W | met |
+| offset_untrimmed, sigma of 20 samples | reported | 8.58 % | | | W | reported |
+| snr, worst of four points | at least 50 dB | 51.73 dB | | | W | met |
+| power | at most 12 mW | 11.43 mW | | | W | met |
+| stability, worst loop | at least 60 deg | 62.8 deg | 68.8 deg | 78.1 deg | W, loop at ss_cold | met |
+| startup, codes 0 and 63 | at most 1000 ns | 512 ns | 658 ns | 620 ns | W | met |
+| model_k | at most 5 % | 0.05 % | 2.45 % | 0.47 % | W | met |
+| trim_span, project row, 20 samples | 80 to 126 % | 82.3 to 110.8 % | | | W | met |
+| trim_span_corners, project row, nominal | 80 to 126 % | 94.7 % | 80.5 % | 127.0 % | scratch tt, sim ss_cold and ff_hot | missed at ff_hot |
+| function_high, project row | at most 10 % | 2.21 % | 1.45 % | 3.11 % | W | met |
+| feedthrough_high, project row | at most 2 % | 0.79 % | 0.88 % | 1.64 % | W | met |
+| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 2.46 % | 1.01 % | 0.16 % | core, extracted core alone | missed at tt |
+| thd_stretch | at most 0.3 % | 0.527 % | | | W | missed (stretch) |
+| bandwidth_stretch | at least 300 MHz | 515 MHz | | | W | met (stretch) |
 
-The trim span covers the untrimmed spread: half the nominal span over 3.5 sigma of the
-untrimmed offset at tt is 1.94 at tt, 1.68 at ss_cold and 2.41 at ff_hot. Mismatch moves the
-span itself (52.9 to 133.5 % over the 20 samples), and the narrowest sample still covers
-3.5 sigma by a ratio of 1.05. Sigma was simulated at tt alone, as the lock sets it.
-rawmul_core is clean in Magic's and the kit's KLayout DRC, matched by netgen LVS (80
-devices) and extracted with 2312 fF of wiring; the layout fault (one squarer NMOS finger
-fewer) fails LVS, and the three circuit faults are caught: the squarer's outputs exchanged
-(function_tt), the range control inverted (range_ratio) and v1p and v2p exchanged inside the
-core, which moves the channel's K but no block's (model_k).
+The loops of the stability row are the two TIAs, the level-shift servo and the core's well
+loop; the well loop is idle at tt and ff hot and has 82.9 degrees at ss cold, and the
+level-shift servo 81.9, 88.0 and 78.1 degrees. The trim DAC's own two servos have 74.7 to
+79.2 degrees in scratch runs and are not in the loop bench yet. rawmul_core is clean in
+Magic's and the kit's KLayout DRC and matched by netgen LVS; its finger tables did not
+change, so it was not redrawn. The planted faults are caught: the layout fault (one squarer
+NMOS finger fewer) fails LVS, the squarer's outputs exchanged fail function_tt, the range
+control inverted fails range_ratio and v1p and v2p exchanged inside the core fail model_k.
 
-Rows still missed and parts not built yet are listed in
-signoff/pending, which CI prints. The block benches' record of the linearity budget by stage,
-the output noise by device, the square term, level shift, TIA loop gain, L and R excursion,
-Vds margins, poles and the well bias at each corner, and of the short benches at four
-crossings, is doc/blocks.md, written by `make blocks` on the schematic. Its last run left out
-the trim DAC bench and the channel half of the linearity bench, which had timed out on a
-loaded machine, and it says so. Three of the budgets are open: the TIA loop gain is 5.8 at
-tt, 4.0 at ss_cold and 3.1 at ff_hot against 20, so L and R move by up to 49 mV at tt and
-103 mV at ss_cold at full-scale current (block tia), and the trim DAC's sink unit is 3.8 mV
-short of saturation at ss_cold (block trimdac, run alone at that corner). Design failures and the attempts at missed rows
-are in doc/notes.rst, and the design review table in doc/design_review.rst.
+Rows still missed and parts not built yet are listed in signoff/pending, which CI prints.
+Design failures and the attempts at missed rows are in doc/notes.rst, and the design review
+table in doc/design_review.rst. The block record, doc/blocks.md, is from the design before
+this landing's changes and was not remade, except for the well bias bench, whose figures are
+in design note 25.
 
 ## 2. Use
 
