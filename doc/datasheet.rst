@@ -274,7 +274,8 @@ corner that the specification does not set for that row.
 The trimmed offset, the spread before trim, the noise and the power are set at tt alone. The
 DC nonlinearity at tt, the THD at ss_cold and the nominal trim span at ff_hot miss their limits
 and are listed with their attempts (design notes, sections on THD, trim and DC nonlinearity).
-Run W read the DC nonlinearity point by point as 4.61, 1.56 and 2.04 %. The error at tt is a
+Run W read the DC nonlinearity point by point as 4.61, 1.56 and 2.04 %. The closing CI run at
+commit 6911e43 gave the same figures within rounding, except THD at ss_cold, 1.245 %. The error at tt is a
 cubic compression in vY that every stage adds to; the core's well bias that closed ss cold is
 held off at tt.
 

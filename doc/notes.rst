@@ -505,7 +505,10 @@ the channel's DC transfer in vY has a2/a1 of 0.079 /V and a3/a1 of −0.28 /V²,
 0.71 % of second and its phase inverter's output 1.15 % of third harmonic at 10 MHz,
 against 0.9 % and 0.67 % predicted by their DC transfers, so the front end's own distortion at
 ss cold sets the figure. Holding the core's well by an ideal source did not change it (1.12 %
-against 1.11 %, scratch). The row stays listed.
+against 1.11 %, scratch), and a deeper well bias (floor of l = 14 µm, 0.31 V at ss cold) gave
+1.13 % (scratch, ss_cold). The three attempts at this row are the core's well bias (1.23 %,
+thd, ss_cold, whole run W), the TIA of note 29 (1.20 %) and the deeper bias; the row stays
+listed.
 
 31. DC nonlinearity
 ===================

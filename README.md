@@ -55,7 +55,8 @@ nonlinearity, which comes from `signoff sim signoff/rawmul.toml dcsweep --corner
 the ramped DC sweep of design note 32 at the landing commit (run D). Run W used the DC sweep
 itself, with 4.61, 1.56 and 2.04 %, and the well loop's earlier nulling resistor; the loop
 figures at ss cold are from `signoff sim signoff/rawmul.toml loop --corner ss_cold` at the
-landing commit. The closing CI run of this landing gives the same rows.
+landing commit. The closing `.ci/run` on a fresh clone at commit 6911e43 (21.5 minutes) gave
+the same rows within rounding, except THD at ss_cold, 1.245 % after the well loop's change.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
