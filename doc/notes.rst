@@ -479,7 +479,10 @@ large ones, not from the single-device references: doubling dV to about 180 mV w
 replica, and references of W = 4, L = 4 devices, brought the span to 77.4 to 110.3 % over 20
 samples at tt (scratch seeds), but the span's ratio from ss cold to ff hot rose to 1.59,
 wider than the row's window of 1.575, so the nominal span is 80.1 % at ss cold and 127.2 %
-at ff hot (scratch). The row trim_span is now judged over the 20 samples and is listed.
+at ff hot (scratch). The row trim_span is now judged over the 20 samples, where it is met, and a row
+trim_span_corners holds the nominal span at every corner and is listed. Taking the static pins
+from v(vdd) first broke the range bench, which altered the old range source by name; the range
+level is now a source of its own that the bench alters.
 
 29. A TIA with a loop gain of several hundred
 =============================================
