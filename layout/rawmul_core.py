@@ -22,8 +22,8 @@ DEVICES = [
     ("adder",   "n", "A",   ("OUT", "NA", "VSS"),                        2,  2.0),
     ("adder",   "n", "B",   ("OUT", "NB", "VSS"),                        2,  2.0),
     ("adder",   "n", "OUT", ("OUT", "NL", "VSS"),                        4,  2.0),
-    ("squarer", "p", "GP",  ("OUT", "PA", "VDD"),                        8,  8.0),
-    ("squarer", "n", "GN",  ("OUT", "NA1", "NA2", "NA3", "VSS"),         8,  4.0),
+    ("squarer", "p", "GP",  ("OUT", "PA", "VDDQ"),                      16,  8.0),
+    ("squarer", "n", "GN",  ("OUT", "NA1", "NA2", "NA3", "VSSQ"),       16,  4.0),
 ]
 
 # cells drawn in halves, whose inner nodes are joined across the array
@@ -47,6 +47,9 @@ INSTANCES = {
 TOP    = ["A1P", "A1N", "SA", "SC", "A2P", "A2N"]
 BOTTOM = ["A2N", "A2P", "SD", "SB", "A1N", "A1P"]
 LABELLED = ["XP", "XN", "YP", "YN", "L", "R"]
+
+# supply tracks, drawn whole by the top cell at fixed heights
+SUPPLIES = ["VDD", "VDDQ", "VSSQ", "VSS"]
 
 # ----------------------------------------------------------------------
 # Layers and rules (um)
@@ -168,7 +171,7 @@ def draw_diffusion(cell, groups, x0, y0, unit_width, outward, band, gate_band, s
     bar_y = bar_low + BAR / 2
 
     box(cell, DIFF, x0, y1, x0 + length, y2)
-    box(cell, PSDM if supply == "VDD" else NSDM, 0, y1 - IMPLANT, unit_width, y2 + IMPLANT)
+    box(cell, PSDM if supply in ("VDD", "VDDQ") else NSDM, 0, y1 - IMPLANT, unit_width, y2 + IMPLANT)
     box(cell, NPC, 0, bar_low, unit_width, bar_low + BAR)
 
     # source and drain strips
@@ -239,6 +242,13 @@ def finger_width(groups):
     return widths.pop()
 
 
+def supply_net(groups):
+    supplies = {stack[-1] for gate, stack, fingers, width in groups}
+    if len(supplies) != 1:
+        raise ValueError("every stack on one diffusion needs one supply")
+    return supplies.pop()
+
+
 def riser_nets(name):
     p_groups, n_groups = side_groups(name, "p"), side_groups(name, "n")
     nets = ["OUT"] + gate_nets(p_groups + n_groups)
@@ -254,7 +264,7 @@ def row_frame():
 
     p_gates = most(lambda p, n: len(gate_nets(p)))
     n_gates = most(lambda p, n: len(gate_nets(n)))
-    middle = most(lambda p, n: 3 + len(inner_nets(p)) + len(inner_nets(n)))
+    middle = most(lambda p, n: len(SUPPLIES) + 1 + len(inner_nets(p)) + len(inner_nets(n)))
     p_width = most(lambda p, n: finger_width(p))
     n_width = most(lambda p, n: finger_width(n))
 
@@ -278,22 +288,22 @@ def draw_unit(name, frame):
     width = 2 * SLOT * int(width / (2 * SLOT) + 0.999)
     cell = LAYOUT.create_cell(name)
 
-    # PMOS nets, the output, then NMOS nets, between the diffusions
-    middle = ["VDD"] + inner_nets(p_groups) + ["OUT"] + inner_nets(n_groups)
+    # PMOS nets, the output, then NMOS nets, between the supplies
+    middle = SUPPLIES[:2] + inner_nets(p_groups) + ["OUT"] + inner_nets(n_groups)
     band = {net: frame["band1"][k] for k, net in enumerate(middle)}
-    band["VSS"] = frame["band1"][-1]
+    band.update(zip(SUPPLIES[2:], frame["band1"][-2:]))
     band0 = {net: frame["band0"][k] for k, net in enumerate(gate_nets(p_groups))}
     band2 = {net: frame["band2"][k] for k, net in enumerate(gate_nets(n_groups))}
 
     draw_diffusion(cell, p_groups, (width - p_length) / 2, frame["p_diff"], width, -1,
-                   band, band0, "VDD")
+                   band, band0, supply_net(p_groups))
     draw_diffusion(cell, n_groups, (width - n_length) / 2, frame["n_diff"], width, +1,
-                   band, band2, "VSS")
+                   band, band2, supply_net(n_groups))
 
     # local tracks; the top cell draws the supply tracks whole
     for bands in (band0, band, band2):
         for net, y in bands.items():
-            if net not in ("VDD", "VSS"):
+            if net not in SUPPLIES:
                 track(cell, 0.1, width - 0.1, y)
 
     # The output takes the slot nearest the middle, so that L and R get
@@ -358,18 +368,20 @@ def build(path):
         if net in LABELLED:
             label(top, MET2_LABEL, net, min(xs), y)
 
-    # supply tracks, VDD joined at both ends of the array
+    # supply tracks, VSS joined by the ring and the rest at both ends
     ring = half + 3.0
     height = edge + frame["height"] + 1.0
-    vdd = edge + frame["band1"][0]
-    vss = edge + frame["band1"][-1]
+    vdd, vddq = edge + frame["band1"][0], edge + frame["band1"][1]
+    vssq, vss = edge + frame["band1"][-2], edge + frame["band1"][-1]
     for sign in (1, -1):
-        track(top, -half - 1.3, half + 1.3, sign * vdd, 0.5)
         track(top, -ring - 0.8, ring + 0.8, sign * vss, 0.5)
-    for x in (-half - 0.9, half + 0.9):
-        box(top, MET3, x - 0.25, -vdd - 0.3, x + 0.25, vdd + 0.3)
-        via2(top, x, -vdd)
-        via2(top, x, vdd)
+    for y, offset, width in ((vdd, 0.9, 0.5), (vddq, 1.8, WIRE), (vssq, 2.7, WIRE)):
+        for sign in (1, -1):
+            track(top, -half - offset - 0.4, half + offset + 0.4, sign * y, width)
+        for x in (-half - offset, half + offset):
+            box(top, MET3, x - 0.25, -y - 0.3, x + 0.25, y + 0.3)
+            via2(top, x, -y)
+            via2(top, x, y)
 
     # n-well and its taps
     well = edge + frame["p_top"] + 1.1
@@ -412,6 +424,8 @@ def build(path):
 
     # port labels
     label(top, MET2_LABEL, "VDD", -half - 1.0, vdd)
+    label(top, MET2_LABEL, "VDDQ", -half - 1.0, vddq)
+    label(top, MET2_LABEL, "VSSQ", -half - 1.0, vssq)
     label(top, MET1_LABEL, "VSS", -ring - 0.4, 0.0)
     label(top, MET1_LABEL, "NW", -half - 1.0, 0.0)
 
