@@ -24,7 +24,8 @@ Vlow low 0 dc 0
 Vhigh high 0 dc {vdd}
 
 XDUT vdd 0 x y vc low low low low low low high outp outn
-+ out_tia_l in_tia_l out_tia_r in_tia_r out_nls in_nls out_well in_well nwc rawmul_open
++ out_tia_l in_tia_l out_tia_r in_tia_r out_nls in_nls out_well in_well nwc
++ gp gp gn gn rp rp rn rn rawmul_open
 Cloadp outp 0 500f
 Cloadn outn 0 500f
 

@@ -14,13 +14,14 @@
 .include spice/rawmul_tia.spice
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_wellbias.spice
-.include spice/rawmul_cmcomp.spice
+.include spice/rawmul_sqbias.spice
 
 * The channel with every feedback loop opened at a pair of pins, so that
 * the loop bench breaks each loop on this same netlist, and the core's
 * well NWC brought out for the benches.
 .subckt rawmul_open VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 + OUTL FBL OUTR FBR NLSA NLS WELLA WELL NWC
++ GPA GP GNA GN RPA RP RNA RN
 
 * references; every n-well outside the core is strapped to VDD
 XVC   VDD VSS VDD VC rawmul_vcgen
@@ -33,14 +34,14 @@ XPOLX VDD VSS VDD XN XP rawmul_polinv
 XPOLY VDD VSS VDD YN YP rawmul_polinv
 
 * multiplier core and offset trim
-XCORE VDD VSS NWC XP XN YP YN L R rawmul_core
+XCORE VDD VSS VDDQ VSSQ NWC XP XN YP YN L R rawmul_core
 XDAC  VDD VSS VDD VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
 
-* Well bias of the core, forward at slow and cold only, and the return of
-* the common-mode current that it makes the squarer sink
+* squarer rails at the null, and the core's well bias, forward at slow
+* and cold only
+XSQB  VDD VSS NWC VC NB VDDQ VSSQ GPA GP GNA GN RPA RP RNA RN rawmul_sqbias_open
 XWBS  VDD VSS VC NWC WELLA rawmul_wellbias_sense
 XWBD  VDD VSS WELL NWC rawmul_wellbias_drive
-XCM   VDD VSS NWC VC L R rawmul_cmcomp
 
 * current to voltage, current into L lowers OUTN
 XTIAL VDD VSS VDD L OUTL FBL NLS rawmul_tia
@@ -51,9 +52,10 @@ XBUFN VDD VSS OUTL OUTN PB rawmul_outbuf
 XBUFP VDD VSS OUTR OUTP PB rawmul_outbuf
 .ends rawmul_open
 
-* loops closed, TIA output to feedback, servo output to NLS and well
-* sense to its drive
+* loops closed, TIA output to feedback, servo output to NLS, well sense
+* to its drive, and each rail's follower and set point
 .subckt rawmul VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 XOPEN VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
-+ OUTL OUTL OUTR OUTR NLS NLS WELL WELL NWC rawmul_open
++ OUTL OUTL OUTR OUTR NLS NLS WELL WELL NWC
++ GP GP GN GN RP RP RN RN rawmul_open
 .ends rawmul
