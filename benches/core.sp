@@ -7,17 +7,22 @@ RAWMUL core current-mode DC nonlinearity bench
 * copy of VC, because a loop through the generator's own node drives VC
 * towards VDD. vout is the core's output current into the held L and R,
 * written as a voltage across 2.2 kohm, the TIA's Rf. The core's well
-* comes from the channel's well bias, and VC's generator keeps its own
-* well on VDD, as in the channel.
+* comes from the channel's well bias and its squarer rails from the
+* channel's rail control, and VC's generator keeps its own well on VDD,
+* as in the channel.
 
 .include spice/rawmul_vcgen.spice
 .include spice/rawmul_core.spice
 .include spice/rawmul_wellbias.spice
+.include spice/rawmul_bias.spice
+.include spice/rawmul_sqbias.spice
 .param vdd0={vdd}
 
 Vdd vdd 0 dc {vdd}
 XVC vdd 0 vdd vc rawmul_vcgen
 XWB vdd 0 vc nw rawmul_wellbias
+XBIAS vdd 0 vdd vc nb pb nls nls rawmul_bias
+XSQB vdd 0 nw vc nb vddq vssq va rawmul_sqbias
 Evcb vcb 0 vc 0 1
 
 * sweep sources
@@ -29,7 +34,7 @@ Eyp yp vcb vy 0 1
 Eyn yn vcb vy 0 -1
 
 * core under test, L and R held at VC
-XCORE vdd 0 nw xp xn yp yn l r rawmul_core
+XCORE vdd 0 vddq vssq nw xp xn yp yn l r rawmul_core
 Vl l vcb dc 0
 Vr r vcb dc 0
 

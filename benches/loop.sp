@@ -25,7 +25,8 @@ Vhigh high 0 dc {vdd}
 
 XDUT vdd 0 x y vc low low low low low low high outp outn
 + out_tia_l in_tia_l out_tia_r in_tia_r out_nls in_nls out_well in_well nwc
-+ gp gp gn gn rp rp rn rn rawmul_open
++ out_rail_p in_rail_p out_rail_n in_rail_n out_null_p in_null_p out_null_n in_null_n
++ out_dac_ref in_dac_ref out_dac_drive in_dac_drive rawmul_open
 Cloadp outp 0 500f
 Cloadn outn 0 500f
 
@@ -38,13 +39,25 @@ Vnls in_nls out_nls dc 0 ac 0
 Inls 0 out_nls dc 0 ac 0
 Vwell in_well out_well dc 0 ac 0
 Iwell 0 out_well dc 0 ac 0
+Vrail_p in_rail_p out_rail_p dc 0 ac 0
+Irail_p 0 out_rail_p dc 0 ac 0
+Vrail_n in_rail_n out_rail_n dc 0 ac 0
+Irail_n 0 out_rail_n dc 0 ac 0
+Vnull_p in_null_p out_null_p dc 0 ac 0
+Inull_p 0 out_null_p dc 0 ac 0
+Vnull_n in_null_n out_null_n dc 0 ac 0
+Inull_n 0 out_null_n dc 0 ac 0
+Vdac_ref in_dac_ref out_dac_ref dc 0 ac 0
+Idac_ref 0 out_dac_ref dc 0 ac 0
+Vdac_drive in_dac_drive out_dac_drive dc 0 ac 0
+Idac_drive 0 out_dac_drive dc 0 ac 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * The loop names must match the list in benches/measure.py.
-foreach loop tia_l tia_r nls well
+foreach loop tia_l tia_r nls well rail_p rail_n null_p null_n dac_ref dac_drive
   alter @v{$loop}[acmag] = 1
   ac dec 20 10k 20g
   let tv = -v(out_$loop)/v(in_$loop)

@@ -30,7 +30,8 @@ TRIM_CENTER   = 32
 RESAMPLE      = 1024      # uniform samples per period for the DFT
 MIN_CURVES    = 3         # vx curves in a dcsweep
 MIN_CURVE     = 3         # points in one vx curve
-LOOPS         = ("tia_l", "tia_r", "nls", "well")   # loop bench breaks, loop_NAME.txt each
+LOOPS         = ("tia_l", "tia_r", "nls", "well", "rail_p", "rail_n", "null_p", "null_n",
+                 "dac_ref", "dac_drive")   # loop bench breaks, loop_NAME.txt each
 IDLE_LOOPS    = ("well",)   # loops that may sit on a rail with abs(T) below 1
 
 

@@ -21,7 +21,7 @@
 * well NWC brought out for the benches.
 .subckt rawmul_open VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 + OUTL FBL OUTR FBR NLSA NLS WELLA WELL NWC
-+ GPA GP GNA GN RPA RP RNA RN
++ GPA GP GNA GN RPA RP RNA RN PRA PR NQA NQ
 
 * references; every n-well outside the core is strapped to VDD
 XVC   VDD VSS VDD VC rawmul_vcgen
@@ -35,11 +35,12 @@ XPOLY VDD VSS VDD YN YP rawmul_polinv
 
 * multiplier core and offset trim
 XCORE VDD VSS VDDQ VSSQ NWC XP XN YP YN L R rawmul_core
-XDAC  VDD VSS VDD VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
+XDREF VDD VSS VDDQ VSSQ NWC VC VA NB PRA PR NQA NQ rawmul_trimdac_ref
+XDARR VDD VSS L R PR T0 T1 T2 T3 T4 T5 rawmul_trimdac_array
 
 * squarer rails at the null, and the core's well bias, forward at slow
 * and cold only
-XSQB  VDD VSS NWC VC NB VDDQ VSSQ GPA GP GNA GN RPA RP RNA RN rawmul_sqbias_open
+XSQB  VDD VSS NWC VC NB VDDQ VSSQ VA GPA GP GNA GN RPA RP RNA RN rawmul_sqbias_open
 XWBS  VDD VSS VC NWC WELLA rawmul_wellbias_sense
 XWBD  VDD VSS WELL NWC rawmul_wellbias_drive
 
@@ -52,10 +53,11 @@ XBUFN VDD VSS OUTL OUTN PB rawmul_outbuf
 XBUFP VDD VSS OUTR OUTP PB rawmul_outbuf
 .ends rawmul_open
 
-* loops closed, TIA output to feedback, servo output to NLS, well sense
-* to its drive, and each rail's follower and set point
+* loops closed: TIA output to feedback, servo output to NLS, well sense
+* to its drive, each rail's follower and set point, and the trim DAC's
+* replica and drive servos
 .subckt rawmul VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 XOPEN VDD VSS X Y VC RANGE T0 T1 T2 T3 T4 T5 OUTP OUTN
 + OUTL OUTL OUTR OUTR NLS NLS WELL WELL NWC
-+ GP GP GN GN RP RP RN RN rawmul_open
++ GP GP GN GN RP RP RN RN PR PR NQ NQ rawmul_open
 .ends rawmul

@@ -6,10 +6,24 @@
 * squarer fingers at 13/4 uA a finger, where the squarer's fourth-order
 * term changes sign.
 
-.subckt rawmul_sqbias_open VDD VSS NW VC NB VDDQ VSSQ GPO GP GNO GN RPO RP RNO RN
+.subckt rawmul_sqbias_open VDD VSS NW VC NB VDDQ VSSQ VA GPO GP GNO GN RPO RP RNO RN
 
-* adder copy, the squarer's gate level
-XADD  VDD  VSS  NW   VC   VC   VA   rawmul_adder
+* adder copy, both inputs at VC, the squarer's gate level VA; the same
+* fingers as rawmul_adder, so that it trips with the adders on NW
+XMANA1 VA   VC   ana  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMANA2 ana  VC   VSS  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPA1 VA   VC   apa  NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMAPA2 apa  VC   VDD  NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMANB1 VA   VC   anb  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMANB2 anb  VC   VSS  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPB1 VA   VC   apb  NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMAPB2 apb  VC   VDD  NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMANL1 VA   VA   anl  VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMANL2 anl  VA   VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMAPL1 VA   VA   apl  NW   sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMAPL2 apl  VA   VDD  NW   sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMAPO1 VA   VA   apo  NW   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMAPO2 apo  VA   VDD  NW   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * references from NB
 XNR1  PR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -44,6 +58,7 @@ XNB2  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32 
 XNB3  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNB4  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNC   VSSQ VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XNGC  GN   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 XRN1  DN   VA   rn1  VSS  sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRN2  rn1  VA   rn2  VSS  sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -59,6 +74,6 @@ XIN5  RNO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58 
 XCRN  RN   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends rawmul_sqbias_open
 
-.subckt rawmul_sqbias VDD VSS NW VC NB VDDQ VSSQ
-XOPEN VDD VSS NW VC NB VDDQ VSSQ GP GP GN GN RP RP RN RN rawmul_sqbias_open
+.subckt rawmul_sqbias VDD VSS NW VC NB VDDQ VSSQ VA
+XOPEN VDD VSS NW VC NB VDDQ VSSQ VA GP GP GN GN RP RP RN RN rawmul_sqbias_open
 .ends rawmul_sqbias

@@ -126,7 +126,7 @@ XR4 n3 B  VSS sky130_fd_pr__res_high_po_1p41 l=1.18
 * dV is a fixed share of VDD - VC, set by the ratio of the tap strings to
 * the drive string. The drive servo's output NQO and the mirror gates NQ
 * are separate ports so that a loop bench can break the loop between them.
-.subckt rawmul_trimdac_drive VDD VSS VC NB VP VM NQO NQ
+.subckt rawmul_trimdac_drive VDD VSS VC VA NB VP VM NQO NQ
 
 * drive current (VDD - VC)/R, with Q held at VC
 XRT1     VDD   t1    VSS  rawmul_trimdac_string
@@ -184,8 +184,8 @@ XRU4     u3    u4    VSS  rawmul_trimdac_string
 XRU5     u4    u5    VSS  rawmul_trimdac_string
 XRU6     u5    u6    VSS  rawmul_trimdac_string
 XRU7     u6    u7    VSS  rawmul_trimdac_string
-XRU8     u7    VC    VSS  rawmul_trimdac_string
-XRD1     VC    d1    VSS  rawmul_trimdac_string
+XRU8     u7    VA    VSS  rawmul_trimdac_string
+XRD1     VA    d1    VSS  rawmul_trimdac_string
 XRD2     d1    d2    VSS  rawmul_trimdac_string
 XRD3     d2    d3    VSS  rawmul_trimdac_string
 XRD4     d3    d4    VSS  rawmul_trimdac_string
@@ -224,17 +224,21 @@ CwYQ  YQ  VSS 2f
 * only in the second. dV is twice the squarer's full-scale drive, which
 * cuts that share by four, and the replica is half the old size to hold
 * the current; the corner ratios of the replica current stay within 3 %.
-.subckt rawmul_trimdac_ref VDD VSS NW VC NB PRO PR NQO NQ
+.subckt rawmul_trimdac_ref VDD VSS VDDQ VSSQ NW VC VA NB PRO PR NQO NQ
 
-XDRV    VDD   VSS   VC    NB    VP    VM    NQO   NQ    rawmul_trimdac_drive
+XDRV    VDD   VSS   VC    VA    NB    VP    VM    NQO   NQ    rawmul_trimdac_drive
 
-* squarer replica, N at VC -+ dV, P at VC
-XRNA1   M     VP    na    VSS  sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNA2   na    VP    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNB1   M     VM    nm    VSS  sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNB2   nm    VM    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRP1    M     VC    rp    NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XRP2    rp    VC    VDD   NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* squarer replica on the squarer's rails and well, N at VA -+ dV, P at VA
+XRNA1   M     VP    na1   VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNA2   na1   VP    na2   VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNA3   na2   VP    na3   VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNA4   na3   VP    VSSQ  VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNB1   M     VM    nm1   VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNB2   nm1   VM    nm2   VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNB3   nm2   VM    nm3   VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNB4   nm3   VM    VSSQ  VSS  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRP1    M     VA    rpa   NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRP2    rpa   VA    VDDQ  NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * replica servo, M against VC
 * Eight NB tails slew PR and its 33 large gates within 300 ns at tt.
@@ -454,8 +458,8 @@ CwT5 T5 VSS 2f
 * ----------------------------------------------------------------------
 * A loop bench builds the DAC from these two with a servo opened at
 * PRO/PR or NQO/NQ.
-.subckt rawmul_trimdac VDD VSS NW VC L R NB T0 T1 T2 T3 T4 T5
-XREF VDD VSS NW VC NB PR PR NQ NQ rawmul_trimdac_ref
+.subckt rawmul_trimdac VDD VSS VDDQ VSSQ NW VC VA L R NB T0 T1 T2 T3 T4 T5
+XREF VDD VSS VDDQ VSSQ NW VC VA NB PR PR NQ NQ rawmul_trimdac_ref
 XARR VDD VSS L R PR T0 T1 T2 T3 T4 T5 rawmul_trimdac_array
 CwNB NB VSS 5f
 .ends rawmul_trimdac
