@@ -25,21 +25,28 @@ XMAPL2 apl  VA   VDD  NW   sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=
 XMAPO1 VA   VA   apo  NW   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMAPO2 apo  VA   VDD  NW   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* references from NB
-XNR1  PR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XNR2  PR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XNR3  PR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XNR4  PR   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+* references from NB, through a low-pass that keeps the bias block's
+* thermal noise off the set points; the squarer's K follows them
+XRF1  NB   nbf1 VSS  sky130_fd_pr__res_high_po_0p35 l=20
+XRF2  nbf1 nbf2 VSS  sky130_fd_pr__res_high_po_0p35 l=20
+XRF3  nbf2 nbf3 VSS  sky130_fd_pr__res_high_po_0p35 l=20
+XRF4  nbf3 NBF  VSS  sky130_fd_pr__res_high_po_0p35 l=20
+XCF1  NBF  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2  NBF  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XNR1  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNR2  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNR3  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XNR4  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPRD  PR   PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---- P rail ----
 * pass device and flipped follower
 XPP   VDDQ GP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=80  l=0.15 nf=16 ad=23.2 as=23.2 pd=170 ps=170
 XP1   GPO  RP   VDDQ VDD  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
-XPB1  GPO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPB2  GPO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPB3  GPO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPB4  GPO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPB1  GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPB2  GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPB3  GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPB4  GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPC   VDDQ VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * replica of 16 P fingers, mirrored 4:1 against the reference
@@ -52,7 +59,7 @@ XCRP  RP   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- N rail ----
 XNP   VSSQ GN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=16 ad=11.6 as=11.6 pd=90 ps=90
-XN1   GNO  RN   VSSQ VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XN1   GNO  RN   VSSQ VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNB1  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNB2  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNB3  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -66,11 +73,11 @@ XRN3  rn2  VA   rn3  VSS  sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=18.56 as
 XRN4  rn3  VA   VSSQ VSS  sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XDN1  DN   DN   VDD  VDD  sky130_fd_pr__pfet_01v8 w=32  l=0.5  ad=9.28  as=9.28  pd=64.58  ps=64.58
 XDN2  RNO  DN   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XIN1  RNO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XIN2  RNO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XIN3  RNO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XIN4  RNO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XIN5  RNO  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XIN1  RNO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XIN2  RNO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XIN3  RNO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XIN4  RNO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XIN5  RNO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XCRN  RN   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends rawmul_sqbias_open
 

@@ -15,7 +15,7 @@ XRF1    IN    rf1   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18   $ 4 segments of
 XRF2    rf1   rf2   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
 XRF3    rf2   rf3   VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
 XRF4    rf3   FB    VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
-XCF     IN    FB    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4   $ sets loop phase margin
+XCF     IN    FB    sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ sets loop phase margin
 
 * level shift
 XRLS1   VDD   rls1  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18   $ 10 segments, 2.5 times Rf sets the shift

@@ -687,15 +687,22 @@ BAD = (80, 1e6, 20e6)
 IDLE = (0.5, 1e3, 1e6)   # a loop held on a rail, abs(T) below one everywhere
 
 
+def loop_set(*first):
+    """T tables of every loop, the first ones given and the rest GOOD."""
+    rest = [two_pole(*GOOD)] * (len(measure.LOOPS) - len(first))
+    return loop_tables(*first, *rest)
+
+
 def test_loop_names_fixed():
-    assert measure.LOOPS == ("tia_l", "tia_r", "nls", "well")
+    assert measure.LOOPS == ("tia_l", "tia_r", "nls", "well", "rail_p", "rail_n",
+                             "null_p", "null_n", "dac_ref", "dac_drive")
     assert measure.IDLE_LOOPS == ("well",)
 
 
 @pytest.mark.parametrize("order", [(GOOD, FAIR, BAD, GOOD), (BAD, GOOD, FAIR, GOOD),
                                    (FAIR, BAD, GOOD, GOOD), (GOOD, GOOD, FAIR, BAD)])
 def test_loop_two_pole(order):
-    figures = measure.loop_figures(*loop_tables(*(two_pole(*loop) for loop in order)))
+    figures = measure.loop_figures(*loop_set(*(two_pole(*loop) for loop in order)))
     for name, loop in zip(measure.LOOPS, order):
         margin, crossover = two_pole_margin(*loop)
         assert figures[f"pm_{name}_deg"] == pytest.approx(margin, abs=0.01)
@@ -713,7 +720,7 @@ def test_loop_known_margin():
     # gain 1000, poles at 1 MHz and 1 GHz: crossover at 786 MHz, where the
     # phase is -89.93 - 38.17 degrees
     good = two_pole(*GOOD)
-    figures = measure.loop_figures(*loop_tables(good, good, two_pole(1000, 1e6, 1e9), good))
+    figures = measure.loop_figures(*loop_set(good, good, two_pole(1000, 1e6, 1e9), good))
     assert figures["pm_nls_deg"] == pytest.approx(51.90, abs=0.02)
     assert figures["fc_nls_mhz"] == pytest.approx(786.2, abs=0.5)
     assert figures["phase_margin_deg"] == pytest.approx(51.90, abs=0.02)
@@ -727,7 +734,7 @@ def test_loop_unwrapped_past_180():
     crossover = pole * math.sqrt(1000 ** (2 / 3) - 1)
     margin = 180 - 3 * math.degrees(math.atan(crossover / pole))
     good = two_pole(*GOOD)
-    figures = measure.loop_figures(*loop_tables(good, unstable, good, good))
+    figures = measure.loop_figures(*loop_set(good, unstable, good, good))
     assert margin < -70
     assert figures["pm_tia_r_deg"] == pytest.approx(margin, abs=0.01)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.01)
@@ -737,18 +744,19 @@ def test_loop_unwrapped_past_180():
 def test_loop_undecided():
     good = two_pole(*GOOD)
     with pytest.raises(MeasureError, match="tia_r loop.*not above 1"):
-        measure.loop_figures(*loop_tables(good, two_pole(0.5, 1e6, 50e6), good, good))
+        measure.loop_figures(*loop_set(good, two_pole(0.5, 1e6, 50e6), good, good))
     with pytest.raises(MeasureError, match="tia_l loop.*no crossover"):
-        measure.loop_figures(*loop_tables(two_pole(1e9, 1e9, 1e12), good, good, good))
+        measure.loop_figures(*loop_set(two_pole(1e9, 1e9, 1e12), good, good, good))
     with pytest.raises(MeasureError, match="nls loop: T is not positive"):
-        measure.loop_figures(*loop_tables(good, good, -good, good))
-    with pytest.raises(MeasureError, match="3 loop tables, 4 loops"):
-        measure.loop_figures(*loop_tables(good, good, good))
+        measure.loop_figures(*loop_set(good, good, -good, good))
+    count = len(measure.LOOPS)
+    with pytest.raises(MeasureError, match=f"{count - 1} loop tables, {count} loops"):
+        measure.loop_figures(*loop_tables(*[good] * (count - 1)))
 
 
 def test_loop_idle_well_has_no_margin():
     good = two_pole(*GOOD)
-    figures = measure.loop_figures(*loop_tables(good, two_pole(*BAD), good, two_pole(*IDLE)))
+    figures = measure.loop_figures(*loop_set(good, two_pole(*BAD), good, two_pole(*IDLE)))
     assert figures["idle_well"] == 1
     assert "pm_well_deg" not in figures
     assert figures["phase_margin_deg"] == pytest.approx(two_pole_margin(*BAD)[0], abs=0.01)
@@ -756,7 +764,7 @@ def test_loop_idle_well_has_no_margin():
 
 def test_loop_active_well_counts():
     good = two_pole(*GOOD)
-    figures = measure.loop_figures(*loop_tables(good, good, good, two_pole(*BAD)))
+    figures = measure.loop_figures(*loop_set(good, good, good, two_pole(*BAD)))
     assert "idle_well" not in figures
     assert figures["phase_margin_deg"] == pytest.approx(two_pole_margin(*BAD)[0], abs=0.01)
 
@@ -764,7 +772,7 @@ def test_loop_active_well_counts():
 def test_loop_only_the_well_may_idle():
     good = two_pole(*GOOD)
     with pytest.raises(MeasureError, match="nls loop.*not above 1"):
-        measure.loop_figures(*loop_tables(good, good, two_pole(*IDLE), good))
+        measure.loop_figures(*loop_set(good, good, two_pole(*IDLE), good))
 
 
 def test_loop_well_between_idle_and_active_fails():
@@ -773,7 +781,7 @@ def test_loop_well_between_idle_and_active_fails():
     peaked = 0.3 * (1 + 1j * LOOP_FREQ / 2e3) ** 2 / ((1 + 1j * LOOP_FREQ / 1e5)
                                                       * (1 + 1j * LOOP_FREQ / 1e7))
     with pytest.raises(MeasureError, match="well loop"):
-        measure.loop_figures(*loop_tables(good, good, good, peaked))
+        measure.loop_figures(*loop_set(good, good, good, peaked))
 
 
 # ------------------------------------------------------------------
@@ -883,7 +891,8 @@ def bench_files(bench):
                       "noise_fs.txt": noise_fs()},
         "power":     {"power.txt": power_trace()},
         "loop":      {f"loop_{name}.txt": loop_table(two_pole(*loop))
-                      for name, loop in zip(measure.LOOPS, (GOOD, BAD, FAIR, IDLE))},
+                      for name, loop in zip(measure.LOOPS, (GOOD, BAD, FAIR, IDLE)
+                                            + (GOOD,) * (len(measure.LOOPS) - 4))},
         "startup":   {"startup_0.txt": startup(20e-9, 30e-9, 0),
                       "startup_63.txt": startup(20e-9, 30e-9, 63),
                       "startup_fs.txt": startup_points()},
