@@ -3,8 +3,8 @@
 # model.py    Model parameters from block simulations, and model_k
 # ------------------------------------------------------------------
 # Runs as the model bench of signoff/rawmul.toml, once a corner, in
-# $SIGNOFF_DIR. Every block below rawmul_core and the trim DAC are
-# simulated alone with their next stage as load; K is the product of
+# $SIGNOFF_DIR. Each block of the signal path and the trim DAC is
+# simulated alone with its next stage as load; K is the product of
 # their gains. The channel is simulated at the same points, with the
 # core as signoff supplies it, and the model is run in Icarus.
 
@@ -26,7 +26,8 @@ DECKS = os.path.join(ROOT, "benches", "model")
 MODEL = os.path.join(ROOT, "model", "rawmul_model.sv")
 RUNNER = os.path.join(ROOT, "model", "rawmul_model_run.sv")
 TESTBENCH = os.path.join(ROOT, "model", "rawmul_model_tb.sv")
-CHANNEL = os.path.join(ROOT, "spice", "rawmul.spice")
+SPICE = os.path.join(ROOT, "spice")
+CHANNEL = os.path.join(SPICE, "rawmul.spice")
 
 FULL_SCALE   = 0.08      # V, input at full scale
 AC_REFERENCE = 1e6       # Hz, gain reference of the composed response
@@ -134,12 +135,13 @@ def adder_even(table):
 
 
 def adder_drive(vx, vy, stage_x, stage_y, even=(0.0, 0.0)):
-    """v1p, v1n, v2p, v2n about the idle adders' level; each stage is (input,
-    phase, adder) gains of x or y, and even is adder_even at the same swing."""
-    gain_in_x, gain_pol_x, gain_a = stage_x
-    gain_in_y, gain_pol_y, gain_b = stage_y
-    xn, yn = gain_in_x * vx, gain_in_y * vy
-    xp, yp = gain_pol_x * xn, gain_pol_y * yn
+    """v1p, v1n, v2p, v2n about the idle adders' level; each stage is the gains
+    from vx or vy to its n and p phases and the adder's gain of that input,
+    and even is adder_even at the same swing."""
+    gain_n_x, gain_p_x, gain_a = stage_x
+    gain_n_y, gain_p_y, gain_b = stage_y
+    xn, yn = gain_n_x * vx, gain_n_y * vy
+    xp, yp = gain_p_x * vx, gain_p_y * vy
     mean, signed = even
 
     def add(a, b):
@@ -164,10 +166,10 @@ def squarer_gain(current, square, pair=(1, 1)):
 
 def compose_k(stage_x, stage_y, squarer, transimpedance, follower):
     """K of OUTP - OUTN per vx vy, the product of the block gains."""
-    gain_in_x, gain_pol_x, gain_a = stage_x
-    gain_in_y, gain_pol_y, gain_b = stage_y
-    span_x = gain_in_x * (gain_pol_x - 1.0)
-    span_y = gain_in_y * (gain_pol_y - 1.0)
+    gain_n_x, gain_p_x, gain_a = stage_x
+    gain_n_y, gain_p_y, gain_b = stage_y
+    span_x = gain_p_x - gain_n_x
+    span_y = gain_p_y - gain_n_y
     return 2.0 * gain_a * gain_b * span_x * span_y * squarer * transimpedance * follower
 
 
@@ -229,12 +231,27 @@ def k_error_pct(model_k, channel_k):
     return 100.0 * abs(model_k - channel_k) / abs(channel_k)
 
 
+def x_phases(blocks, level):
+    """Gains from vx to xn and xp; xp is X itself where X has no phase inverter."""
+    gain_n = blocks["inamp_gain_x"][level]
+    if not blocks["phase_inverters"]["X"]:
+        return gain_n, 1.0
+    return gain_n, gain_n * blocks["polinv_gain_x"][level]
+
+
+def y_phases(blocks, level):
+    """Gains from vy to yn and yp; yp is Y itself where Y has no phase inverter."""
+    gain_n = blocks["inamp_gain"][level]
+    if not blocks["phase_inverters"]["Y"]:
+        return gain_n, 1.0
+    return gain_n, gain_n * blocks["polinv_gain"][level]
+
+
 def stages(blocks, pair):
-    """Front-end and adder gains of the x and y paths at an amplitude pair."""
+    """Phase and adder gains of the x and y paths at an amplitude pair."""
     ax, ay = pair
     gain_a, gain_b = blocks["adder_gains"][pair]
-    return ((blocks["inamp_gain_x"][ax], blocks["polinv_gain_x"][ax], gain_a),
-            (blocks["inamp_gain"][ay], blocks["polinv_gain"][ay], gain_b))
+    return (*x_phases(blocks, ax), gain_a), (*y_phases(blocks, ay), gain_b)
 
 
 def fit(blocks):
@@ -242,9 +259,10 @@ def fit(blocks):
 
     blocks holds, by amplitude in units of full scale, inamp_gain and
     polinv_gain of the y path and inamp_gain_x and polinv_gain_x of the x
-    path; inamp_gain_high at one half; adder_gains by amplitude
-    pair; squarer (current by point); tia_transimpedance, outbuf_gain,
-    trim_codes, trim_currents, freq and responses.
+    path; phase_inverters from the channel's front end; inamp_gain_high at
+    one half; adder_gains by amplitude pair; squarer (current by point);
+    tia_transimpedance, outbuf_gain, trim_codes, trim_currents, freq and
+    responses.
     """
     current = blocks["squarer"]
     transimpedance = blocks["tia_transimpedance"]
@@ -259,11 +277,10 @@ def fit(blocks):
         squarer = squarer_gain(current, square, pair)
         products[pair] = compose_k(stage_x, stage_y, squarer, transimpedance, follower)
         if pair == (1, 1):
-            gains = dict(zip(["inamp_gain_x", "polinv_gain_x", "adder_gain_a"], stage_x))
-            gains.update(inamp_gain=stage_y[0], polinv_gain=stage_y[1],
-                         adder_gain_b=stage_y[2], squarer_gain=squarer,
-                         tia_transimpedance=transimpedance, outbuf_gain=follower,
-                         k_full_scale=products[pair])
+            gains = dict(zip(["xn_gain", "xp_gain", "adder_gain_a"], stage_x))
+            gains.update(zip(["yn_gain", "yp_gain", "adder_gain_b"], stage_y))
+            gains.update(squarer_gain=squarer, tia_transimpedance=transimpedance,
+                         outbuf_gain=follower, k_full_scale=products[pair])
     k_zero, cubic_x, cubic_y = compression(products[(1, 1)], products[(0.5, 1)],
                                            products[(1, 0.5)])
     need(current, AXES, "squarer")
@@ -283,6 +300,105 @@ def fit(blocks):
         "RANGE_RATIO": blocks["inamp_gain_high"] / blocks["inamp_gain"][1],
         "BW_HZ": bandwidth(blocks["freq"], blocks["responses"]),
     }, gains
+
+
+# ------------------------------------------------------------------
+# Front end of the channel netlist
+# ------------------------------------------------------------------
+
+AMPLIFIERS = ("rawmul_inamp", "rawmul_inamp_range")
+FRONT_END_CELLS = AMPLIFIERS + ("rawmul_polinv", "rawmul_core")
+
+
+def spice_lines(text):
+    """Statements of a SPICE text, continuation lines joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError("a continuation line opens the netlist")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subckt_pins(text, name):
+    """Pin names of one .subckt, upper case."""
+    for line in spice_lines(text):
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            return [field.upper() for field in fields[2:] if "=" not in field]
+    raise MeasureError(f"no subcircuit {name}")
+
+
+def read_pins(cells=FRONT_END_CELLS, directory=SPICE):
+    """{cell: pins} from each cell's own netlist."""
+    pins = {}
+    for cell in cells:
+        path = os.path.join(directory, cell + ".spice")
+        try:
+            with open(path, encoding="utf-8") as handle:
+                pins[cell] = subckt_pins(handle.read(), cell)
+        except OSError as error:
+            raise MeasureError(f"{path}: {error.strerror}") from None
+    return pins
+
+
+def phase_inverters(text, pins):
+    """For X and Y, True where the core's positive phase comes from a
+    rawmul_polinv on the amplifier's output, False where it is the pin itself."""
+    holders = {}
+    name = None
+    for line in spice_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name = fields[1].lower()
+            holders[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and keyword.startswith("x"):
+            nodes = [field.upper() for field in fields[1:] if "=" not in field]
+            holders[name].append((nodes[-1].lower(), nodes[:-1]))
+    cores = [(name, nodes) for name, found in holders.items()
+             for cell, nodes in found if cell == "rawmul_core"]
+    if len(cores) != 1:
+        raise MeasureError(f"the channel has {len(cores)} instances of rawmul_core, not one")
+    holder, core = cores[0]
+
+    def node(cell, nodes, pin):
+        if len(nodes) != len(pins[cell]):
+            raise MeasureError(f"an instance of {cell} has {len(nodes)} nodes for "
+                               f"{len(pins[cell])} pins")
+        return nodes[pins[cell].index(pin)]
+
+    found = {}
+    for path in ("X", "Y"):
+        negative = node("rawmul_core", core, path + "N")
+        positive = node("rawmul_core", core, path + "P")
+        amplifiers = [(cell, nodes) for cell, nodes in holders[holder] if cell in AMPLIFIERS
+                      and node(cell, nodes, "OUT") == negative]
+        if len(amplifiers) != 1 or node(*amplifiers[0], "IN") != path:
+            raise MeasureError(f"the core's {path}N is not the output of one amplifier on {path}")
+        if positive == path:
+            found[path] = False
+            continue
+        inverters = [nodes for cell, nodes in holders[holder] if cell == "rawmul_polinv"
+                     and node(cell, nodes, "OUT") == positive
+                     and node(cell, nodes, "IN") == negative]
+        if len(inverters) != 1:
+            raise MeasureError(f"the core's {path}P is neither {path} nor its phase inverter")
+        found[path] = True
+    return found
+
+
+def channel_phase_inverters(path=CHANNEL):
+    with open(path, encoding="utf-8") as handle:
+        return phase_inverters(handle.read(), read_pins())
 
 
 # ------------------------------------------------------------------
@@ -387,7 +503,7 @@ def transfer(drive, vout):
 
 def run_blocks(directory, header, netlist, vdd):
     """Simulate the blocks in signal order and gather what fit() needs."""
-    blocks = {}
+    blocks = {"phase_inverters": channel_phase_inverters()}
     inputs = [sign * level * FULL_SCALE for level in LEVELS for sign in (1, -1)] + [0.0]
     simulate("inamp", {"inputs": values(inputs), "vdd": vdd}, directory, header, netlist)
     table = read_table(os.path.join(directory, "inamp.txt"),
@@ -435,10 +551,10 @@ def run_blocks(directory, header, netlist, vdd):
         blocks["adder_gains"][pair] = adder_gains(signs, swings_x[pair[0]], swings[pair[1]])
         blocks["adder_even"][pair] = adder_even(signs)
 
-    # squarer gates at each point, with the adders' even part, which the
-    # biased core's squarer turns into output through its unequal P and N;
-    # the axis points and the AC drive of a unit vY at vX = +80 mV take
-    # the linear part alone
+    # squarer gates at each point, with the adders' even part, which
+    # reaches the output wherever the squarer's P and N are unequal; the
+    # axis points and the AC drive of a unit vY at vX = +80 mV take the
+    # linear part alone
     points, drives = [], []
     for pair in PAIRS:
         for point in quadrants(pair):

@@ -31,11 +31,12 @@ def product_table(k, offset=0.0, qx=0.0, qy=0.0, pair=(1, 1)):
 
 
 def blocks(gain_in=-1.0, gain_pol=-1.0, gain_a=-0.5, gain_b=-0.5, squarer=0.01,
-           transimpedance=2000.0, follower=0.9, pole_hz=400e6, imbalance=0.0, cubic=0.0):
+           transimpedance=2000.0, follower=0.9, pole_hz=400e6, imbalance=0.0, cubic=0.0,
+           direct_x=False):
     """Block results of a channel whose squarer gives i = k S (1 + cubic S) plus an
     imbalance of v1 terms, with linear stages of the given gains."""
-    stage_x = (gain_in, gain_pol, gain_a)
-    stage_y = (gain_in, gain_pol, gain_b)
+    stage_x = (gain_in, 1.0 if direct_x else gain_in * gain_pol, gain_a)
+    stage_y = (gain_in, gain_in * gain_pol, gain_b)
     current = {}
     for point in model.AXES + [q for pair in model.PAIRS for q in model.quadrants(pair)]:
         drive = model.adder_drive(point[0] * FS, point[1] * FS, stage_x, stage_y)
@@ -48,6 +49,7 @@ def blocks(gain_in=-1.0, gain_pol=-1.0, gain_a=-0.5, gain_b=-0.5, squarer=0.01,
     flat = np.ones(freq.size, dtype=complex)
     unit = 1e-6
     return {
+        "phase_inverters": {"X": not direct_x, "Y": True},
         "inamp_gain": {level: gain_in for level in model.LEVELS},
         "inamp_gain_x": {level: gain_in for level in model.LEVELS},
         "inamp_gain_high": 2.0 * gain_in,
@@ -105,7 +107,7 @@ def test_adder_gains_refuse_a_bad_amplitude():
 
 def test_square_sum_is_the_product_of_the_differences():
     # v1p^2 + v1n^2 - v2p^2 - v2n^2 = 2 ga gb (xp - xn)(yp - yn)
-    drive = model.adder_drive(0.05, -0.03, (-1.0, -1.0, -0.5), (-1.0, -1.0, -0.5))
+    drive = model.adder_drive(0.05, -0.03, (-1.0, 1.0, -0.5), (-1.0, 1.0, -0.5))
     assert model.square_sum(drive) == pytest.approx(2 * 0.25 * (2 * 0.05) * (2 * -0.03))
 
 
@@ -160,6 +162,25 @@ def test_fit_finds_the_compression_of_a_squarer():
     assert k_model == pytest.approx(full, rel=1e-9)
     assert parameters["CX"] == pytest.approx(parameters["CY"], rel=1e-9)
     assert parameters["CX"] < 0
+
+
+@pytest.mark.parametrize("direct_x, span_x", [(False, 1.8), (True, 1.9)])
+def test_fit_follows_the_source_of_the_positive_phase(direct_x, span_x):
+    # xp - xn is gi (gp - 1) = 1.8 through the phase inverter, 1 - gi = 1.9 from X itself
+    parameters, gains = model.fit(blocks(gain_in=-0.9, direct_x=direct_x))
+    assert gains["xp_gain"] == pytest.approx(0.9 if not direct_x else 1.0)
+    assert parameters["K"] == pytest.approx(2 * 0.25 * span_x * 1.8 * 0.01 * 2000 * 0.9,
+                                            rel=1e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_compose_k_of_unequal_phases(swap):
+    # spans 0.86 + 0.93 and 0.91 + 0.95; exchanging a path's phases turns K over
+    stage_x = (0.86, -0.93, -0.46) if swap else (-0.93, 0.86, -0.46)
+    stage_y = (-0.95, 0.91, -0.47)
+    k = model.compose_k(stage_x, stage_y, 0.012, 1800.0, 0.94)
+    expected = 2 * 0.46 * 0.47 * 1.79 * 1.86 * 0.012 * 1800.0 * 0.94
+    assert k == pytest.approx(-expected if swap else expected, rel=1e-12)
 
 
 def test_fit_catches_a_factor_of_two_in_one_block():
@@ -376,16 +397,28 @@ def test_range_ratio_is_taken_against_the_full_scale_gain():
     assert parameters["RANGE_RATIO"] == pytest.approx(1.9 / 0.9)
 
 
+@pytest.mark.parametrize("path", ["X", "Y"])
+def test_a_path_without_phase_inverter_takes_its_input_at_unity(path):
+    given = blocks(gain_in=-0.9, gain_pol=-0.8)
+    given["phase_inverters"][path] = False
+    stage_x, stage_y = model.stages(given, (1, 1))
+    direct, inverted = (stage_x, stage_y) if path == "X" else (stage_y, stage_x)
+    assert direct[:2] == pytest.approx((-0.9, 1.0))
+    assert inverted[:2] == pytest.approx((-0.9, 0.72))
+
+
 def test_x_and_y_paths_take_their_own_amplifier_gains():
     given = blocks()
     given["inamp_gain_x"] = {1: -0.8, 0.5: -0.85}
     given["polinv_gain_x"] = {1: -0.7, 0.5: -0.75}
+    given["inamp_gain"] = {1: -0.9, 0.5: -0.95}
+    given["polinv_gain"] = {1: -0.6, 0.5: -0.65}
     stage_x, stage_y = model.stages(given, (0.5, 1))
-    assert stage_x[:2] == (-0.85, -0.75)
-    assert stage_y[:2] == (given["inamp_gain"][1], given["polinv_gain"][1])
+    assert stage_x[:2] == pytest.approx((-0.85, 0.85 * 0.75))
+    assert stage_y[:2] == pytest.approx((-0.9, 0.9 * 0.6))
     stage_x, stage_y = model.stages(given, (1, 0.5))
-    assert stage_x[:2] == (-0.8, -0.7)
-    assert stage_y[:2] == (given["inamp_gain"][0.5], given["polinv_gain"][0.5])
+    assert stage_x[:2] == pytest.approx((-0.8, 0.8 * 0.7))
+    assert stage_y[:2] == pytest.approx((-0.95, 0.95 * 0.65))
 
 
 def test_adder_even_part_known_answer():
@@ -406,7 +439,7 @@ def test_adder_even_needs_four_points():
 
 @pytest.mark.parametrize("vx, vy", [(0.08, 0.08), (0.08, -0.08), (-0.04, 0.08)])
 def test_adder_drive_adds_the_even_part_by_input_signs(vx, vy):
-    stage = (-1.0, -1.0, -0.5)
+    stage = (-1.0, 1.0, -0.5)
     plain = model.adder_drive(vx, vy, stage, stage)
     shifted = model.adder_drive(vx, vy, stage, stage, (2e-3, 1e-3))
     same = 1 if vx * vy > 0 else -1
@@ -414,3 +447,86 @@ def test_adder_drive_adds_the_even_part_by_input_signs(vx, vy):
     expected = (2e-3 + 1e-3 * same, 2e-3 + 1e-3 * same, 2e-3 - 1e-3 * same, 2e-3 - 1e-3 * same)
     for base, value, extra in zip(plain, shifted, expected):
         assert value - base == pytest.approx(extra)
+
+
+# ------------------------------------------------------------------
+# Front end read from the channel netlist
+# ------------------------------------------------------------------
+
+FRONT_END = """* test front end
+.subckt rawmul_open VDD VSS X Y VC RANGE
+XINX  VDD VSS VDD {x_in} XN rawmul_inamp
+XINY  VDD VSS VDD Y YN RANGE rawmul_inamp_range
+{inverter_x}
+XPOLY VDD VSS VDD YN YP rawmul_polinv
+XCORE VDD VSS VDDQ VSSQ NWC {xp} XN {yp} YN
++ L R rawmul_core
+.ends rawmul_open
+.subckt rawmul VDD VSS X Y VC RANGE
+XOPEN VDD VSS X Y VC RANGE rawmul_open
+.ends rawmul
+"""
+INVERTER_X = "XPOLX VDD VSS VDD XN XP rawmul_polinv"
+
+
+def front_end(x_in="X", inverter_x=INVERTER_X, xp="XP", yp="YP"):
+    return FRONT_END.format(x_in=x_in, inverter_x=inverter_x, xp=xp, yp=yp)
+
+
+@pytest.fixture(scope="module")
+def pins():
+    return model.read_pins()
+
+
+def test_front_end_with_both_phase_inverters(pins):
+    assert model.phase_inverters(front_end(), pins) == {"X": True, "Y": True}
+
+
+def test_front_end_with_x_taken_directly(pins):
+    text = front_end(inverter_x="", xp="x")
+    assert model.phase_inverters(text, pins) == {"X": False, "Y": True}
+
+
+def test_front_end_with_y_taken_directly(pins):
+    text = front_end(yp="Y")
+    assert model.phase_inverters(text, pins) == {"X": True, "Y": False}
+
+
+@pytest.mark.parametrize("fields", [
+    {"xp": "XQ"},                                                    # XP from nowhere
+    {"inverter_x": "XPOLX VDD VSS VDD YN XP rawmul_polinv"},          # inverter on Y
+    {"x_in": "Y"},                                                   # amplifier on Y
+    {"inverter_x": "XPOLX VDD VSS XN XP rawmul_polinv"},              # a pin short
+])
+def test_front_end_that_is_neither_form_fails(pins, fields):
+    with pytest.raises(MeasureError):
+        model.phase_inverters(front_end(**fields), pins)
+
+
+def test_front_end_needs_one_core(pins):
+    text = front_end()
+    with pytest.raises(MeasureError):
+        model.phase_inverters(text.replace("rawmul_core", "rawmul_squarer"), pins)
+    spare = ".subckt spare X\nXC2 VDD VSS VDDQ VSSQ NWC XP XN YP YN L R rawmul_core\n.ends spare\n"
+    with pytest.raises(MeasureError):
+        model.phase_inverters(text + spare, pins)
+
+
+def test_channel_front_end_is_readable():
+    found = model.channel_phase_inverters()
+    assert set(found) == {"X", "Y"}
+    assert all(isinstance(value, bool) for value in found.values())
+
+
+def test_spice_lines_join_continuations_and_drop_comments():
+    text = "* note\nXA a b\n+ c cell\n\nR1 a b 1k\n"
+    assert model.spice_lines(text) == ["XA a b c cell", "R1 a b 1k"]
+    with pytest.raises(MeasureError):
+        model.spice_lines("+ a b\n")
+
+
+def test_subckt_pins_skip_parameters_and_refuse_an_absent_cell():
+    text = ".subckt cell A b w=1\n.ends cell\n"
+    assert model.subckt_pins(text, "cell") == ["A", "B"]
+    with pytest.raises(MeasureError):
+        model.subckt_pins(text, "other")

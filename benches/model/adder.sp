@@ -14,7 +14,7 @@ VINB b vb dc 0 ac 0
 XADD vdd 0 nwc a b out rawmul_adder
 
 * load, one squarer input, the other squarer inputs and L, R at VC
-XSQ  vdd 0 nwc out va va va sl sr rawmul_squarer
+XSQ  vdd 0 vddq vssq nwc out va va va sl sr rawmul_squarer
 VSL  sl vb dc 0
 VSR  sr vb dc 0
 

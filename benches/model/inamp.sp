@@ -16,11 +16,11 @@ XINX vdd 0 nw inx outx rawmul_inamp
 
 * loads, the phase inverter and two adder inputs each
 XPOL vdd 0 nw out outp rawmul_polinv
-XAD1 vdd 0 nw out vb add1 rawmul_adder
-XAD2 vdd 0 nw out vb add2 rawmul_adder
+XAD1 vdd 0 nwc out vb add1 rawmul_adder
+XAD2 vdd 0 nwc out vb add2 rawmul_adder
 XPOLX vdd 0 nw outx outpx rawmul_polinv
-XAD1X vdd 0 nw outx vb add1x rawmul_adder
-XAD2X vdd 0 nw outx vb add2x rawmul_adder
+XAD1X vdd 0 nwc outx vb add1x rawmul_adder
+XAD2X vdd 0 nwc outx vb add2x rawmul_adder
 
 .control
 set wr_singlescale

@@ -10,8 +10,8 @@ VIN  in vb dc 0 ac 0
 XPOL vdd 0 nw in out rawmul_polinv
 
 * load, two adder inputs
-XAD1 vdd 0 nw out vb add1 rawmul_adder
-XAD2 vdd 0 nw out vb add2 rawmul_adder
+XAD1 vdd 0 nwc out vb add1 rawmul_adder
+XAD2 vdd 0 nwc out vb add2 rawmul_adder
 
 .control
 set wr_singlescale

@@ -3,8 +3,9 @@ rawmul_squarer model bench
 * squarer.sp    Squarer output current into the two TIAs
 * ----------------------------------------------------------------------
 * Each point drives the four gates with the adder outputs that the
-* channel has at one input point, about the idle adders' level. The output is the current into L less
-* the current into R, each taken between the squarer and its TIA.
+* channel has at one input point, about the idle adders' level. The
+* output is the current into L less the current into R, each taken
+* between the squarer and its TIA.
 
 .include benches/model/refs.inc
 
@@ -13,8 +14,7 @@ V1P  g1p va dc 0 ac @ac1p@
 V1N  g1n va dc 0 ac @ac1n@
 V2P  g2p va dc 0 ac @ac2p@
 V2N  g2n va dc 0 ac @ac2n@
-XSQ  vdd 0 nwc g1p g1n g2p g2n sl sr rawmul_squarer
-XCM  vdd 0 nwc vc sl sr rawmul_cmcomp
+XSQ  vdd 0 vddq vssq nwc g1p g1n g2p g2n sl sr rawmul_squarer
 VAL  sl tl dc 0
 VAR  sr tr dc 0
 

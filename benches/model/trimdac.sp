@@ -9,7 +9,7 @@ rawmul_trimdac model bench
 .include benches/model/refs.inc
 
 * device under test, bits from static sources through 1 kohm
-XDAC vdd 0 nw vc dl dr nb t0 t1 t2 t3 t4 t5 rawmul_trimdac
+XDAC vdd 0 vddq vssq nwc vc vaq dl dr nb t0 t1 t2 t3 t4 t5 rawmul_trimdac
 VT0  s0 0 dc 0
 VT1  s1 0 dc 0
 VT2  s2 0 dc 0
@@ -22,8 +22,7 @@ RT2  s2 t2 1k
 RT3  s3 t3 1k
 RT4  s4 t4 1k
 RT5  s5 t5 1k
-XSQ  vdd 0 nwc va va va va dl dr rawmul_squarer
-XCM  vdd 0 nwc vc dl dr rawmul_cmcomp
+XSQ  vdd 0 vddq vssq nwc va va va va dl dr rawmul_squarer
 VAL  dl tl dc 0
 VAR  dr tr dc 0
 
