@@ -164,13 +164,21 @@ def squarer_gain(current, square, pair=(1, 1)):
     return cross(current, pair) / denominator
 
 
-def compose_k(stage_x, stage_y, squarer, transimpedance, follower):
+def output_gain(vout, current, pair=(1, 1)):
+    """V/A of the TIAs and followers over the squarer's own currents at a pair."""
+    denominator = cross(current, pair)
+    if denominator == 0:
+        raise MeasureError("squarer current has no cross difference")
+    return cross(vout, pair) / denominator
+
+
+def compose_k(stage_x, stage_y, squarer, output):
     """K of OUTP - OUTN per vx vy, the product of the block gains."""
     gain_n_x, gain_p_x, gain_a = stage_x
     gain_n_y, gain_p_y, gain_b = stage_y
     span_x = gain_p_x - gain_n_x
     span_y = gain_p_y - gain_n_y
-    return 2.0 * gain_a * gain_b * span_x * span_y * squarer * transimpedance * follower
+    return 2.0 * gain_a * gain_b * span_x * span_y * squarer * output
 
 
 def compression(k_full, k_half_x, k_half_y, scale=FULL_SCALE):
@@ -260,7 +268,8 @@ def fit(blocks):
     blocks holds, by amplitude in units of full scale, inamp_gain and
     polinv_gain of the y path and inamp_gain_x and polinv_gain_x of the x
     path; phase_inverters from the channel's front end; inamp_gain_high at
-    one half; adder_gains by amplitude pair; squarer (current by point);
+    one half; adder_gains by amplitude pair; squarer (current by point)
+    and squarer_vout (OUTP - OUTN of its TIAs and followers by point);
     tia_transimpedance, outbuf_gain, trim_codes, trim_currents, freq and
     responses.
     """
@@ -275,12 +284,14 @@ def fit(blocks):
                                                 stage_x, stage_y))
                   for point in quadrants(pair)}
         squarer = squarer_gain(current, square, pair)
-        products[pair] = compose_k(stage_x, stage_y, squarer, transimpedance, follower)
+        output = output_gain(blocks["squarer_vout"], current, pair)
+        products[pair] = compose_k(stage_x, stage_y, squarer, output)
         if pair == (1, 1):
             gains = dict(zip(["xn_gain", "xp_gain", "adder_gain_a"], stage_x))
             gains.update(zip(["yn_gain", "yp_gain", "adder_gain_b"], stage_y))
-            gains.update(squarer_gain=squarer, tia_transimpedance=transimpedance,
-                         outbuf_gain=follower, k_full_scale=products[pair])
+            gains.update(squarer_gain=squarer, output_gain=output,
+                         tia_transimpedance=transimpedance, outbuf_gain=follower,
+                         k_full_scale=products[pair])
     k_zero, cubic_x, cubic_y = compression(products[(1, 1)], products[(0.5, 1)],
                                            products[(1, 0.5)])
     need(current, AXES, "squarer")
@@ -576,8 +587,10 @@ def run_blocks(directory, header, netlist, vdd):
               **{name: f"{unit[index]:.9g}"
                  for index, name in enumerate(["ac1p", "ac1n", "ac2p", "ac2n"])}}
     simulate("squarer", fields, directory, header, netlist)
-    table = read_table(os.path.join(directory, "squarer.txt"), ["vx", "vy", "il", "ir", "iout"])
+    table = read_table(os.path.join(directory, "squarer.txt"),
+                       ["vx", "vy", "il", "ir", "iout", "vout"])
     blocks["squarer"] = by_point(table["vx"], table["vy"], table["iout"])
+    blocks["squarer_vout"] = by_point(table["vx"], table["vy"], table["vout"])
     idle = table["il"][points.index((0, 0))]
     peak = max(abs(value - idle) for value in table["il"])
 

@@ -32,9 +32,10 @@ def product_table(k, offset=0.0, qx=0.0, qy=0.0, pair=(1, 1)):
 
 def blocks(gain_in=-1.0, gain_pol=-1.0, gain_a=-0.5, gain_b=-0.5, squarer=0.01,
            transimpedance=2000.0, follower=0.9, pole_hz=400e6, imbalance=0.0, cubic=0.0,
-           direct_x=False):
+           direct_x=False, output_cubic=0.0):
     """Block results of a channel whose squarer gives i = k S (1 + cubic S) plus an
-    imbalance of v1 terms, with linear stages of the given gains."""
+    imbalance of v1 terms, with linear stages of the given gains and an output
+    stage of v = Rt gf i (1 + output_cubic i^2)."""
     stage_x = (gain_in, 1.0 if direct_x else gain_in * gain_pol, gain_a)
     stage_y = (gain_in, gain_in * gain_pol, gain_b)
     current = {}
@@ -57,6 +58,8 @@ def blocks(gain_in=-1.0, gain_pol=-1.0, gain_a=-0.5, gain_b=-0.5, squarer=0.01,
         "polinv_gain_x": {level: gain_pol for level in model.LEVELS},
         "adder_gains": {pair: (gain_a, gain_b) for pair in model.PAIRS},
         "squarer": current,
+        "squarer_vout": {point: transimpedance * follower * value * (1 + output_cubic * value ** 2)
+                         for point, value in current.items()},
         "tia_transimpedance": transimpedance, "outbuf_gain": follower,
         "trim_codes": np.array(model.TRIM_CODES, dtype=float),
         "trim_currents": np.array([(2 * code - 63) * unit for code in model.TRIM_CODES]),
@@ -178,14 +181,37 @@ def test_compose_k_of_unequal_phases(swap):
     # spans 0.86 + 0.93 and 0.91 + 0.95; exchanging a path's phases turns K over
     stage_x = (0.86, -0.93, -0.46) if swap else (-0.93, 0.86, -0.46)
     stage_y = (-0.95, 0.91, -0.47)
-    k = model.compose_k(stage_x, stage_y, 0.012, 1800.0, 0.94)
+    k = model.compose_k(stage_x, stage_y, 0.012, 1800.0 * 0.94)
     expected = 2 * 0.46 * 0.47 * 1.79 * 1.86 * 0.012 * 1800.0 * 0.94
     assert k == pytest.approx(-expected if swap else expected, rel=1e-12)
 
 
-def test_fit_catches_a_factor_of_two_in_one_block():
+def test_fit_takes_the_output_stage_at_each_pair():
+    # Full-scale current 0.01 * 2 * 0.25 * 2 * 2 * FS^2 = 128 uA; the output stage
+    # gains 2 % there and 0.5 % at the half pairs, which sets CX = CY > 0.
+    current = 0.01 * 2 * 0.25 * 4 * FS * FS
+    cubic = 0.02 / current ** 2
+    parameters, gains = model.fit(blocks(output_cubic=cubic))
+    assert gains["output_gain"] == pytest.approx(1800.0 * 1.02, rel=1e-9)
+    assert gains["k_full_scale"] == pytest.approx(36.0 * 1.02, rel=1e-9)
+    k0, cx, cy = parameters["K"], parameters["CX"], parameters["CY"]
+    assert k0 * (1 + (cx + cy) * FS * FS) == pytest.approx(36.0 * 1.02, rel=1e-9)
+    assert k0 * (1 + cx * FS * FS / 4 + cy * FS * FS) == pytest.approx(36.0 * 1.005, rel=1e-9)
+    assert cx == pytest.approx(cy, rel=1e-9)
+    assert cx > 0
+
+
+def test_output_gain_needs_a_squarer_current():
+    table = {point: 0.0 for point in model.quadrants((1, 1))}
+    with pytest.raises(MeasureError):
+        model.output_gain(table, table)
+
+
+@pytest.mark.parametrize("changed", [{"transimpedance": 1000.0}, {"squarer": 0.005},
+                                     {"gain_a": -0.25}])
+def test_fit_catches_a_factor_of_two_in_one_block(changed):
     base, _ = model.fit(blocks())
-    half, _ = model.fit(blocks(transimpedance=1000.0))
+    half, _ = model.fit(blocks(**changed))
     assert half["K"] == pytest.approx(base["K"] / 2, rel=1e-9)
 
 

@@ -4,8 +4,9 @@ rawmul_squarer model bench
 * ----------------------------------------------------------------------
 * Each point drives the four gates with the adder outputs that the
 * channel has at one input point, about the idle adders' level. The
-* output is the current into L less the current into R, each taken
-* between the squarer and its TIA.
+* outputs are the current into L less the current into R, each taken
+* between the squarer and its TIA, and OUTP - OUTN of the followers,
+* which the TIAs reach with the squarer's own common-mode current.
 
 .include benches/model/refs.inc
 
@@ -41,6 +42,7 @@ compose d2n values @d2n@
 let npoints = length(vx)
 let il = vector(npoints)
 let ir = vector(npoints)
+let vout = vector(npoints)
 let k = 0
 while k < npoints
   let value = d1p[k]
@@ -54,15 +56,17 @@ while k < npoints
   op
   let pointl = i(val)
   let pointr = i(var)
+  let pointv = v(br) - v(bl)
   set result = $curplot
   setplot $table
   let il[k] = {$result}.pointl
   let ir[k] = {$result}.pointr
+  let vout[k] = {$result}.pointv
   destroy $result
   let k = k + 1
 end
 let iout = il - ir
-wrdata squarer.txt vx vy il ir iout
+wrdata squarer.txt vx vy il ir iout vout
 
 * response to vY at vX = +80 mV
 alter v1p dc = @d1p_ac@
