@@ -12,6 +12,7 @@ rawmul_bias block bench
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_vcgen.spice
+.include spice/rawmul_sqbias.spice
 .options num_threads=1
 
 * supplies ramp from zero in 100 ns, each block on its own rail
@@ -19,17 +20,26 @@ VDD  vdd  0 pwl(0 0 100n {vsupply})
 VDDB vddb 0 pwl(0 0 100n {vsupply})
 VDDT vddt 0 pwl(0 0 100n {vsupply})
 VDDR vddr 0 pwl(0 0 100n {vsupply})
+VDDS vdds 0 pwl(0 0 100n {vsupply})
 
 * artificial ground, the channel's own block
 XVC  vddr 0 nw vc rawmul_vcgen
 Vnw  nw vddr dc 0
 
-* device under test, DAC reference load of four W=2 L=2 gates
+* device under test; NB drives the trim DAC's ten W=2 L=2 servo tails
+* and the rail control's low-pass, which sits on a rail of its own
 XBIAS vddb 0 nw vc nb pb nls nls rawmul_bias
-XDAC1 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDAC2 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDAC3 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDAC4 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC1  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC2  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC3  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC4  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC5  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC6  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC7  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC8  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC9  dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDAC10 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSQB  vdds 0 vdds vc nb vddq vssq va rawmul_sqbias
 VDD2  dd 0 0.9
 
 * real sink and bias loads: two TIAs with IN at VC and OUT at the shifted level
@@ -64,7 +74,9 @@ CL2  bout2 0 500f
 
 .control
 set num_threads=1
-tran 0.5n 2u
+* NB settles through the rail control's low-pass, about 2.3 us at tt, so
+* the record runs well past it
+tran 0.5n 8u
 let n = length(time)
 let vf_nls = v(nls)[n-1]
 let vf_pb = v(pb)[n-1]

@@ -24,19 +24,20 @@ Vy vy 0 dc 0
 * ----------------------------------------------------------------------
 * Core to followers, ideal xp, xn, yp, yn, trim code 32
 * ----------------------------------------------------------------------
-XBVC  vdd 0 bnw bvc rawmul_vcgen
-Vbnw  bnw vdd dc 0
-XBREF vdd 0 bnw bref rawmul_vcgen
+XBVC  vdd 0 vdd bvc rawmul_vcgen
+XBREF vdd 0 vdd bref rawmul_vcgen
 EBVB  bvb 0 bref 0 1
-XBBI  vdd 0 bnw bvc bnb bpb bnls bnls rawmul_bias
+XBWB  vdd 0 bvc bnw rawmul_wellbias
+XBBI  vdd 0 vdd bvc bnb bpb bnls bnls rawmul_bias
+XBQB  vdd 0 bnw bvc bnb bvddq bvssq bva rawmul_sqbias
 EBXP  bxp bvb vx 0 1
 EBXN  bxn bvb vx 0 -1
 EBYP  byp bvb vy 0 1
 EBYN  byn bvb vy 0 -1
-XBCO  vdd 0 bnw bxp bxn byp byn bl br rawmul_core
-XBDAC vdd 0 bnw bvc bl br bnb low low low low low high rawmul_trimdac
-XBTL  vdd 0 bnw bl boutl boutl bnls rawmul_tia
-XBTR  vdd 0 bnw br boutr boutr bnls rawmul_tia
+XBCO  vdd 0 bvddq bvssq bnw bxp bxn byp byn bl br rawmul_core
+XBDAC vdd 0 bvddq bvssq bnw bvc bva bl br bnb low low low low low high rawmul_trimdac
+XBTL  vdd 0 vdd bl boutl boutl bnls rawmul_tia
+XBTR  vdd 0 vdd br boutr boutr bnls rawmul_tia
 XBFN  vdd 0 boutl boutn bpb rawmul_outbuf
 XBFP  vdd 0 boutr boutp bpb rawmul_outbuf
 CBLN  boutn 0 500f

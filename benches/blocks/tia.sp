@@ -12,6 +12,9 @@ rawmul_tia block bench
 .include spice/rawmul_outbuf.spice
 .include spice/rawmul_bias.spice
 .include spice/rawmul_vcgen.spice
+.include spice/rawmul_wellbias.spice
+.include spice/rawmul_sqbias.spice
+.include spice/rawmul_squarer.spice
 .options num_threads=1
 
 * supplies, TIA on its own rail for the power figure
@@ -22,14 +25,16 @@ VDDT vddt 0 {vsupply}
 XVC  vdd 0 nw vc rawmul_vcgen
 Vnw  nw vdd dc 0
 
-* bias, and the squarer's two inverters on L as its load, gates at VC
+* bias, and the squarer's L side as the load on IN: the whole squarer on
+* its rail control and the core's well, gates at the adders' idle level
+* VA, R held at VC
 XBIAS vdd 0 nw vc nb pb nls nls rawmul_bias
-XQN1 in vc qn1 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XQN2 qn1 vc qn2 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XQN3 qn2 vc qn3 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XQN4 qn3 vc 0 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XQP1 in vc qp nw sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XQP2 qp vc vdd nw sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XWB   vdd 0 vc nwq rawmul_wellbias
+XSQB  vdd 0 nwq vc nb vddq vssq va rawmul_sqbias
+EVA   vab 0 va 0 1
+EVC   vcb 0 vc 0 1
+XSQ   vdd 0 vddq vssq nwq vab vab vab vab in rq rawmul_squarer
+VRQ   rq vcb dc 0
 CDAC in 0 20f
 
 * device under test, loop broken between OUT and FB

@@ -16,12 +16,13 @@ VDD  vdd  0 dc {vsupply} pwl(0 0 100n {vsupply})
 BLOW low  0 v=0
 BHI  high 0 v=v(vdd)
 
-* channel with its well loop taken apart at the sense output, inputs at
-* VC through 50 ohm, standard range, code 32
+* channel with its well loop taken apart at the sense output and every
+* other loop closed, inputs at VC through 50 ohm, standard range, code 32
 RINX vc x 50
 RINY vc y 50
 XDUT vdd 0 x y vc low low low low low low high outp outn
-+ outl outl outr outr nls nls g gd nwc rawmul_open
++ outl outl outr outr nls nls g gd nwc
++ gp gp gn gn rp rp rn rn pr pr nq nq rawmul_open
 
 * n-well to substrate capacitance of the drawn core, which the schematic
 * lacks; Magic puts 0.73 pF between NW and VSS in the extracted core
@@ -33,7 +34,9 @@ CLP  outp 0 500f
 
 .control
 set num_threads=1
-tran 1n 3u
+* The squarer's rails take up to 4 us to start, and they move the well
+* and L and R on the way, so the record runs past them.
+tran 1n 6u
 let n = length(time)
 let nwc = v(nwc)
 let vf_nw = nwc[n-1]
@@ -49,8 +52,8 @@ echo "settle_nw_ns = $&settle_nw_ns"
 echo "settle_out_ns = $&settle_out_ns"
 let vsup = v(vdd)[n-1]
 let vdd_minus_nw_v = vsup - vf_nw
-let l_minus_vc_mv = 1e3 * (v(xdut.xopen.l)[n-1] - v(vc)[n-1])
-let r_minus_vc_mv = 1e3 * (v(xdut.xopen.r)[n-1] - v(vc)[n-1])
+let l_minus_vc_mv = 1e3 * (v(xdut.l)[n-1] - v(vc)[n-1])
+let r_minus_vc_mv = 1e3 * (v(xdut.r)[n-1] - v(vc)[n-1])
 echo "vdd_minus_nw_v = $&vdd_minus_nw_v"
 echo "l_minus_vc_mv = $&l_minus_vc_mv"
 echo "r_minus_vc_mv = $&r_minus_vc_mv"
