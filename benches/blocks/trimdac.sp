@@ -12,35 +12,69 @@ trimdac block bench
 
 .include spice/rawmul_trimdac.spice
 .include spice/rawmul_vcgen.spice
+.include spice/rawmul_sqbias.spice
+.include spice/rawmul_squarer.spice
+.include spice/rawmul_bias.spice
+.include spice/rawmul_wellbias.spice
 .options num_threads=1
 
+* Gear integration: with the trapezoidal rule the currents of VL and VR,
+* ideal sources on capacitive nodes, ring from one time point to the next.
+.options method=gear
+
 * ----------------------------------------------------------------------
-* Supplies and stand-ins
+* Supplies and references
 * ----------------------------------------------------------------------
 VDD VDD 0 {supply}
 
-* VC from the channel's own block, buffered so the DAC does not load it
-XVC   VDD 0  NW VC rawmul_vcgen
-Vnw   NW VDD dc 0
+* VC, NB and the core's well from the channel's own blocks, VC buffered
+* so that the DAC does not load it
+XVC   VDD 0  VDD VC rawmul_vcgen
 EVC   VCB 0  VC 0 1
+XBI   VDD 0  VDD VC NB PB NLS NLS rawmul_bias
+XWB   VDD 0  VC NW rawmul_wellbias
 
-* NB, 2 uA at tt into a copy of the rawmul_bias diode, biases the reference servos
-XRNB VDD NBR 0 sky130_fd_pr__res_high_po_0p35 l=561
-VNB  NBR NB  0
-XMNB NB  NB  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* squarer rails and gate level VA from the channel's rail control, the
+* squarer as its load with gates at VA and L and R held at VC
+XSQB  VDD 0  NW VC NB VDDQ VSSQ VA rawmul_sqbias
+EVA   VAB 0  VA 0 1
+XSQ   VDD 0  VDDQ VSSQ NW VAB VAB VAB VAB SL SR rawmul_squarer
+VSL   SL VCB dc 0
+VSR   SR VCB dc 0
 
 * L and R held at VC, i(VL) and i(VR) are the currents the DAC puts into L and R
 VL L VCB dc 0 ac 0
 VR R VCB dc 0 ac 0
 
-VT0 T0 0 0
-VT1 T1 0 0
-VT2 T2 0 0
-VT3 T3 0 0
-VT4 T4 0 0
-VT5 T5 0 0
+* code bits, a binary count that steps the code every hold time
+.param hold = 200n
+.csparam hold = {hold}
+.csparam supply = {supply}
+VT0 T0 0 dc 0 pulse(0 {supply} {hold}      1n 1n {hold - 1n}      {2 * hold})
+VT1 T1 0 dc 0 pulse(0 {supply} {2 * hold}  1n 1n {2 * hold - 1n}  {4 * hold})
+VT2 T2 0 dc 0 pulse(0 {supply} {4 * hold}  1n 1n {4 * hold - 1n}  {8 * hold})
+VT3 T3 0 dc 0 pulse(0 {supply} {8 * hold}  1n 1n {8 * hold - 1n}  {16 * hold})
+VT4 T4 0 dc 0 pulse(0 {supply} {16 * hold} 1n 1n {16 * hold - 1n} {32 * hold})
+VT5 T5 0 dc 0 pulse(0 {supply} {32 * hold} 1n 1n {32 * hold - 1n} {64 * hold})
 
-XDAC VDD 0 NW VC L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
+* saved vectors, the unit currents for their values at code 0
+.save v(VC) v(VDDQ) v(VSSQ) i(VL) i(VR) v(xdac.xref.vp) v(xdac.xref.vm) v(xdac.xref.m)
+.save @m.xdac.xarr.xs0.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdac.xarr.xk0.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdac.xarr.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdac.xarr.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdac.xarr.xs1.xu2.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdac.xarr.xk1.xu2.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdac.xarr.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdac.xarr.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdac.xarr.xs2.xu1.xu2.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdac.xarr.xk2.xu1.xu2.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdac.xarr.xs2.xu2.xu1.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdac.xarr.xk2.xu2.xu1.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdac.xarr.xs2.xu2.xu2.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdac.xarr.xk2.xu2.xu2.xm1.msky130_fd_pr__nfet_01v8[id]
+
+XDAC VDD 0 VDDQ VSSQ NW VC VA L R NB T0 T1 T2 T3 T4 T5 rawmul_trimdac
 
 .control
 set num_threads=1
@@ -62,13 +96,15 @@ let mm_span = vector(samples)
 let mm_dnl  = vector(samples)
 let mm_inl  = vector(samples)
 let mm_cm   = vector(samples)
+let kept    = 0
+let lost    = 0
+let drift   = 0
 
 op
 set oplot = $curplot
 setplot const
-let vsupply = {$oplot}.v(VDD)
 let vc_v    = {$oplot}.v(VC)
-let inb_ua  = {$oplot}.i(VNB) / 1e-6
+let inb_ua  = abs(@m.xbi.xnbd.msky130_fd_pr__nfet_01v8[id]) / 1e-6
 let dv_mv   = ({$oplot}.v(xdac.xref.vp) - {$oplot}.v(xdac.xref.vm)) / 2e-3
 let m_err_mv = ({$oplot}.v(xdac.xref.m) - {$oplot}.v(VC)) / 1e-3
 let ref_ua  = 21 * abs(@m.xdac.xref.xms1.msky130_fd_pr__pfet_01v8[id]) / 1e-6
@@ -85,54 +121,66 @@ while run <= samples
   end
 
 * ----------------------------------------------------------------------
-* Code sweep, L and R at VC
+* Code count, L and R at VC
 * ----------------------------------------------------------------------
+* The codes are counted up in one transient, so that each starts from
+* the last one's solution and not from a fresh operating point, which
+* falls back to gmin stepping at every code; each code is read 7/8 of a
+* hold time after its step.
   alter VL dc = 0
   alter VR dc = 0
+  alter VT0 dc = 0
+  alter VT1 dc = 0
+  alter VT2 dc = 0
+  alter VT3 dc = 0
+  alter VT4 dc = 0
+  alter VT5 dc = 0
+  let tstep = hold / 8
+  let tstop = 64 * hold
+  tran $&tstep $&tstop
+  set rawplot = $curplot
+  linearize
+  set dplot = $curplot
+  setplot const
+  let points = length({$dplot}.time)
+  let reached = {$dplot}.time[points - 1] / tstop
+  destroy {$rawplot}
+  if points < 513 | reached < 0.999
+    let lost = lost + 1
+    echo "sample $&run: code count stopped at $&reached of its length"
+    destroy {$dplot}
+    let run = run + 1
+    continue
+  end
+  let rail = vecmax({$dplot}.v(VDDQ)) - vecmin({$dplot}.v(VDDQ))
+  if rail > drift
+    let drift = rail
+  end
+  let rail = vecmax({$dplot}.v(VSSQ)) - vecmin({$dplot}.v(VSSQ))
+  if rail > drift
+    let drift = rail
+  end
   let code = 0
   while code < 64
-    let bit = floor((code + 0.5) / 2^0) - 2 * floor((code + 0.5) / 2^1)
-    let vt = bit * vsupply
-    alter VT0 dc = $&vt
-    let bit = floor((code + 0.5) / 2^1) - 2 * floor((code + 0.5) / 2^2)
-    let vt = bit * vsupply
-    alter VT1 dc = $&vt
-    let bit = floor((code + 0.5) / 2^2) - 2 * floor((code + 0.5) / 2^3)
-    let vt = bit * vsupply
-    alter VT2 dc = $&vt
-    let bit = floor((code + 0.5) / 2^3) - 2 * floor((code + 0.5) / 2^4)
-    let vt = bit * vsupply
-    alter VT3 dc = $&vt
-    let bit = floor((code + 0.5) / 2^4) - 2 * floor((code + 0.5) / 2^5)
-    let vt = bit * vsupply
-    alter VT4 dc = $&vt
-    let bit = floor((code + 0.5) / 2^5) - 2 * floor((code + 0.5) / 2^6)
-    let vt = bit * vsupply
-    alter VT5 dc = $&vt
-    op
-    set oplot = $curplot
-    setplot const
-    let il[code] = {$oplot}.i(VL)
-    let ir[code] = {$oplot}.i(VR)
-    if code = 0
-      let punit[0] = abs(@m.xdac.xarr.xs0.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[0] = abs(@m.xdac.xarr.xk0.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[1] = abs(@m.xdac.xarr.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[1] = abs(@m.xdac.xarr.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[2] = abs(@m.xdac.xarr.xs1.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[2] = abs(@m.xdac.xarr.xk1.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[3] = abs(@m.xdac.xarr.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[3] = abs(@m.xdac.xarr.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[4] = abs(@m.xdac.xarr.xs2.xu1.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[4] = abs(@m.xdac.xarr.xk2.xu1.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[5] = abs(@m.xdac.xarr.xs2.xu2.xu1.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[5] = abs(@m.xdac.xarr.xk2.xu2.xu1.xm1.msky130_fd_pr__nfet_01v8[id])
-      let punit[6] = abs(@m.xdac.xarr.xs2.xu2.xu2.xm1.msky130_fd_pr__pfet_01v8[id])
-      let nunit[6] = abs(@m.xdac.xarr.xk2.xu2.xu2.xm1.msky130_fd_pr__nfet_01v8[id])
-    end
-    destroy {$oplot}
+    let il[code] = {$dplot}.i(VL)[8 * code + 7]
+    let ir[code] = {$dplot}.i(VR)[8 * code + 7]
     let code = code + 1
   end
+  let punit[0] = abs({$dplot}.@m.xdac.xarr.xs0.xm1.msky130_fd_pr__pfet_01v8[id][0])
+  let nunit[0] = abs({$dplot}.@m.xdac.xarr.xk0.xm1.msky130_fd_pr__nfet_01v8[id][0])
+  let punit[1] = abs({$dplot}.@m.xdac.xarr.xs1.xu1.xm1.msky130_fd_pr__pfet_01v8[id][0])
+  let nunit[1] = abs({$dplot}.@m.xdac.xarr.xk1.xu1.xm1.msky130_fd_pr__nfet_01v8[id][0])
+  let punit[2] = abs({$dplot}.@m.xdac.xarr.xs1.xu2.xm1.msky130_fd_pr__pfet_01v8[id][0])
+  let nunit[2] = abs({$dplot}.@m.xdac.xarr.xk1.xu2.xm1.msky130_fd_pr__nfet_01v8[id][0])
+  let punit[3] = abs({$dplot}.@m.xdac.xarr.xs2.xu1.xu1.xm1.msky130_fd_pr__pfet_01v8[id][0])
+  let nunit[3] = abs({$dplot}.@m.xdac.xarr.xk2.xu1.xu1.xm1.msky130_fd_pr__nfet_01v8[id][0])
+  let punit[4] = abs({$dplot}.@m.xdac.xarr.xs2.xu1.xu2.xm1.msky130_fd_pr__pfet_01v8[id][0])
+  let nunit[4] = abs({$dplot}.@m.xdac.xarr.xk2.xu1.xu2.xm1.msky130_fd_pr__nfet_01v8[id][0])
+  let punit[5] = abs({$dplot}.@m.xdac.xarr.xs2.xu2.xu1.xm1.msky130_fd_pr__pfet_01v8[id][0])
+  let nunit[5] = abs({$dplot}.@m.xdac.xarr.xk2.xu2.xu1.xm1.msky130_fd_pr__nfet_01v8[id][0])
+  let punit[6] = abs({$dplot}.@m.xdac.xarr.xs2.xu2.xu2.xm1.msky130_fd_pr__pfet_01v8[id][0])
+  let nunit[6] = abs({$dplot}.@m.xdac.xarr.xk2.xu2.xu2.xm1.msky130_fd_pr__nfet_01v8[id][0])
+  destroy {$dplot}
 
   let diff  = il - ir
   let span  = diff[63] - diff[0]
@@ -145,16 +193,17 @@ while run <= samples
   let cm_w  = vecmax(abs(cm))
 
   if run > 0
-    let mm_span[run - 1] = span
-    let mm_dnl[run - 1]  = dnl_w
-    let mm_inl[run - 1]  = inl_w
-    let mm_cm[run - 1]   = cm_w
+    let mm_span[kept] = span
+    let mm_dnl[kept]  = dnl_w
+    let mm_inl[kept]  = inl_w
+    let mm_cm[kept]   = cm_w
     let j = 0
     while j < 7
-      let err_p[7 * (run - 1) + j] = punit[j] / (ir[0] / 64) - 1
-      let err_n[7 * (run - 1) + j] = nunit[j] / (-il[0] / 64) - 1
+      let err_p[7 * kept + j] = punit[j] / (ir[0] / 64) - 1
+      let err_n[7 * kept + j] = nunit[j] / (-il[0] / 64) - 1
       let j = j + 1
     end
+    let kept = kept + 1
   end
 
   if run = 0
@@ -186,7 +235,7 @@ while run <= samples
     let cascode_margin = 1
     let pass = 0
     while pass < 2
-      let vt = pass * vsupply
+      let vt = pass * supply
       alter VT0 dc = $&vt
       alter VT1 dc = $&vt
       alter VT2 dc = $&vt
@@ -350,7 +399,7 @@ while run <= samples
     let cap_r = 0
     let pass = 0
     while pass < 2
-      let vt = pass * vsupply
+      let vt = pass * supply
       alter VT0 dc = $&vt
       alter VT1 dc = $&vt
       alter VT2 dc = $&vt
@@ -392,19 +441,29 @@ end
 * ----------------------------------------------------------------------
 * Mismatch summary
 * ----------------------------------------------------------------------
-let mean_span = mean(mm_span)
-let mm_span_sigma_pct = sqrt(mean((mm_span - mean_span)^2)) / mean_span * 100
-let mm_dnl_lsb = vecmax(mm_dnl)
-let mm_inl_lsb = vecmax(mm_inl)
-let mm_cm_ua = vecmax(mm_cm) / 1e-6
-let unit_sigma_p_pct = sqrt(mean(err_p^2)) * 100
-let unit_sigma_n_pct = sqrt(mean(err_n^2)) * 100
-echo "mm_samples = $&samples"
-echo "mm_span_sigma_pct = $&mm_span_sigma_pct"
-echo "mm_dnl_lsb = $&mm_dnl_lsb"
-echo "mm_inl_lsb = $&mm_inl_lsb"
-echo "mm_cm_ua = $&mm_cm_ua"
-echo "unit_sigma_p_pct = $&unit_sigma_p_pct"
-echo "unit_sigma_n_pct = $&unit_sigma_n_pct"
+* over the samples whose code count finished; the rails must hold still
+* through every count
+let rail_drift_mv = drift / 1e-3
+echo "mm_samples = $&kept"
+echo "mm_lost = $&lost"
+echo "rail_drift_mv = $&rail_drift_mv"
+if kept > 0
+  let last = kept - 1
+  let span_k = mm_span[0,last]
+  let mean_span = mean(span_k)
+  let mm_span_sigma_pct = sqrt(mean((span_k - mean_span)^2)) / mean_span * 100
+  let mm_dnl_lsb = vecmax(mm_dnl[0,last])
+  let mm_inl_lsb = vecmax(mm_inl[0,last])
+  let mm_cm_ua = vecmax(mm_cm[0,last]) / 1e-6
+  let last = 7 * kept - 1
+  let unit_sigma_p_pct = sqrt(mean(err_p[0,last]^2)) * 100
+  let unit_sigma_n_pct = sqrt(mean(err_n[0,last]^2)) * 100
+  echo "mm_span_sigma_pct = $&mm_span_sigma_pct"
+  echo "mm_dnl_lsb = $&mm_dnl_lsb"
+  echo "mm_inl_lsb = $&mm_inl_lsb"
+  echo "mm_cm_ua = $&mm_cm_ua"
+  echo "unit_sigma_p_pct = $&unit_sigma_p_pct"
+  echo "unit_sigma_n_pct = $&unit_sigma_n_pct"
+end
 .endc
 .end
