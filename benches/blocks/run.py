@@ -31,10 +31,10 @@ CROSSINGS = {
     "tt_r_high":       ("tt", 1.80,  27, "high",    "high",    "high", "high"),
 }
 CORNERS.update(CROSSINGS)
-SHORT = ["tia", "outbuf", "bias", "frontend", "wellbias"]
+SHORT = ["tia", "outbuf", "bias", "frontend", "wellbias", "sqbias"]
 
 BENCHES = ["frontend", "tia", "outbuf", "bias", "trimdac", "noise", "linearity",
-           "linearity_channel", "wellbias"]
+           "linearity_channel", "wellbias", "sqbias"]
 # benches run only when --benches names them
 ON_REQUEST = ["step"]
 LIB_LINE = re.compile(r"^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", re.M)
@@ -45,15 +45,32 @@ SWEEPS = {
     "linearity": {"squarer_pct": "squarer.txt", "core_pct": "core.txt"},
     "linearity_channel": {"backend_pct": "backend.txt", "channel_pct": "channel.txt"},
 }
-# output noise groups of the noise bench, squarer devices by polarity
+# output noise groups of the noise bench, squarer devices by polarity and
+# the devices of the squarer's rail control
 SQUARER = "onoise_total.m.xdut.xopen.xcore.xsq.xm"
+RAILS = "onoise_total.m.xdut.xopen.xsqb.x"
 NOISE_GROUPS = {
     "squarer_n_flicker_pct": (SQUARER + "n", ".1overf"),
     "squarer_n_thermal_pct": (SQUARER + "n", ".id"),
     "squarer_p_flicker_pct": (SQUARER + "p", ".1overf"),
     "squarer_p_thermal_pct": (SQUARER + "p", ".id"),
+    "rails_flicker_pct":     (RAILS, ".1overf"),
+    "rails_thermal_pct":     (RAILS, ".id"),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# figures a bench must print, since a failed meas or an empty echo only
+# leaves a gap in the record
+REQUIRED = {
+    "sqbias": ("vddq_v", "vssq_v", "idle_p_ua", "idle_n_ua", "settle_us", "op_error_mv",
+               "zp_dc_ohm", "zp_20meg_ohm", "zp_300meg_ohm",
+               "zn_dc_ohm", "zn_20meg_ohm", "zn_300meg_ohm",
+               "noise_p_uv", "noise_n_uv"),
+    "wellbias": ("settle_nw_ns", "settle_out_ns", "vdd_minus_nw_v", "l_minus_vc_mv",
+                 "r_minus_vc_mv", "loop_gain"),
+    "trimdac": ("span_ua", "lsb_ua", "dnl_lsb", "inl_lsb", "cm32_ua",
+                "mm_samples", "mm_lost", "rail_drift_mv", "mm_span_sigma_pct", "mm_dnl_lsb",
+                "mm_inl_lsb"),
+}
 
 
 def models(corner):
@@ -81,6 +98,28 @@ def deck_for(text, corner):
     text = LIB_LINE.sub(lambda m: models(corner), text)
     text = TEMP_LINE.sub(f".temp {temp}", text)
     return SUPPLY_LINE.sub(lambda m: f".param {m.group(1)} = {supply:.2f}", text)
+
+
+def parse_figures(text):
+    """The name = value lines of an ngspice log, without vector listings."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and not line.lstrip().startswith(("@", "v(", "i(")):
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SystemExit(f"garbled figure: {line.strip()}") from None
+    return figures
+
+
+def check_figures(bench, figures):
+    """Refuse a record with a required figure missing or a mismatch sample lost."""
+    missing = [name for name in REQUIRED.get(bench, ()) if name not in figures]
+    if missing:
+        raise SystemExit(f"{bench}: no figure {', '.join(missing)}")
+    if figures.get("mm_lost", 0) != 0:
+        raise SystemExit(f"{bench}: {figures['mm_lost']:g} mismatch samples lost")
 
 
 def noise_shares(figures):
@@ -116,13 +155,13 @@ def run(bench, corner):
                           timeout=7200)
     with open(os.path.join(folder, "run.log"), "w") as log:
         log.write(done.stdout + done.stderr)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match and not line.lstrip().startswith(("@", "v(", "i(")):
-            figures[match.group(1)] = float(match.group(2))
+    figures = parse_figures(done.stdout)
     if done.returncode != 0 or not figures:
         raise SystemExit(f"{bench} at {corner}: ngspice failed or printed no figure, see {folder}/run.log")
+    try:
+        check_figures(bench, figures)
+    except SystemExit as error:
+        raise SystemExit(f"{error} at {corner}, see {folder}/run.log") from None
     for name, data in SWEEPS.get(bench, {}).items():
         try:
             table = measure.read_table(os.path.join(folder, data), ("vx", "vy", "vout"))
