@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_blocks_run.py    Tests of the block record's noise shares
+# test_blocks_run.py    Tests of the block runner's figures and noise shares
 # ----------------------------------------------------------------------
 
 import os
