@@ -28,17 +28,19 @@ XVC   VDD VSS VDD VC rawmul_vcgen
 XBIAS VDD VSS VDD VC NB PB NLS NLSA rawmul_bias
 
 * front end, the range switch is on Y alone
+* X's positive phase is X itself, which takes one inverting stage and its
+* compression out of the x path. Y keeps its phase inverter, so that yp
+* passes the same stages in both ranges.
 XINX  VDD VSS VDD X XN rawmul_inamp
 XINY  VDD VSS VDD Y YN RANGE rawmul_inamp_range
-XPOLX VDD VSS VDD XN XP rawmul_polinv
 XPOLY VDD VSS VDD YN YP rawmul_polinv
 
 * multiplier core and offset trim
-XCORE VDD VSS VDDQ VSSQ NWC XP XN YP YN L R rawmul_core
+XCORE VDD VSS VDDQ VSSQ NWC X XN YP YN L R rawmul_core
 XDREF VDD VSS VDDQ VSSQ NWC VC VA NB PRA PR NQA NQ rawmul_trimdac_ref
 XDARR VDD VSS L R PR T0 T1 T2 T3 T4 T5 rawmul_trimdac_array
 
-* squarer rails at the null, and the core's well bias, forward at slow
+* squarer rails at the least cubic error, and the core's well bias, forward at slow
 * and cold only
 XSQB  VDD VSS NWC VC NB VDDQ VSSQ VA GPA GP GNA GN RPA RP RNA RN rawmul_sqbias_open
 XWBS  VDD VSS VC NWC WELLA rawmul_wellbias_sense

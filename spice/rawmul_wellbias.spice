@@ -2,12 +2,13 @@
 * rawmul_wellbias.spice    Adaptive n-well bias of the core
 * ----------------------------------------------------------------------
 
-* current floor, four 0.35 um segments (about 90 kohm at ss cold)
+* current floor, three 0.35 um segments (about 68 kohm at ss cold), so the
+* well sits about 0.32 V forward at ss cold, where the squarer's P rail
+* needs it
 .subckt rawmul_wellbias_floor A VSS
 XRF1    A     rf1   VSS  sky130_fd_pr__res_high_po_0p35 l=20
 XRF2    rf1   rf2   VSS  sky130_fd_pr__res_high_po_0p35 l=20
-XRF3    rf2   rf3   VSS  sky130_fd_pr__res_high_po_0p35 l=20
-XRF4    rf3   VSS   VSS  sky130_fd_pr__res_high_po_0p35 l=20
+XRF3    rf2   VSS   VSS  sky130_fd_pr__res_high_po_0p35 l=20
 .ends rawmul_wellbias_floor
 
 * ----------------------------------------------------------------------
@@ -20,9 +21,9 @@ XRF4    rf3   VSS   VSS  sky130_fd_pr__res_high_po_0p35 l=20
 .subckt rawmul_wellbias_sense VDD VSS VC NW G
 
 * replica, P half of one unit finger
-XMR1    A     VC    rp    NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ 8/0.15 pair as in vcgen, 8 uA at ss cold with NW applied
+XMR1    A     VC    rp    NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ 8/0.15 pair as in vcgen, meets the floor at ss cold with NW applied
 XMR2    rp    VC    VDD   NW   sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
-XFL     A     VSS   rawmul_wellbias_floor   $ floor VC/R, about 9 uA at ss cold
+XFL     A     VSS   rawmul_wellbias_floor   $ floor VC/R, about 12 uA at ss cold
 
 * comparator, one unit finger that trips at VC
 XMN1    G     A     gn    VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2/0.15 and 8/0.15 pairs, same P/N as the replica
