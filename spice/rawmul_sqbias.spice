@@ -42,12 +42,9 @@ XPRD  PR   PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32 
 
 * ---- P rail ----
 * pass device and flipped follower
-XPP   VDDQ GP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=510 ps=510   $ keeps loop gain with 13 mV across it at ss cold
-XP1   GPO  RP   VDDQ VDD  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
-XPB1  GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPB2  GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPB3  GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPB4  GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XPP   VDDQ GP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=340 ps=340   $ twice the first size, for loop gain with 13 mV across it at ss cold
+XP1   GPO  RP   VDDQ VDD  sky130_fd_pr__pfet_01v8 w=32  l=0.15 ad=9.28  as=9.28  pd=64.58  ps=64.58   $ with 32 sink units, holds VDDQ under 50 ohm at 20 MHz
+XPB   GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    m=32 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPC   VDDQ VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * replica of 16 P fingers against its set point, 4:1
