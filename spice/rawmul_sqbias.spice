@@ -29,10 +29,10 @@ XMAPO1 VA   VA   apo  NW   sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=1.8 as=1.8 
 XMAPO2 apo  VA   VDD  NW   sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=1.8 as=1.8 pd=8.45 ps=8.45
 
 * reference from NB, low-pass filtered
-* The pole near 1.7 MHz keeps the bias block's thermal noise off the set
-* points and settles within the start-up time.
-XRF1  NB   NBF  VSS  sky130_fd_pr__res_high_po_0p35 l=20
-XCF1  NBF  VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The filter's capacitance is the gates of the 32 XPB sinks and the four
+* XNR copies; with a MIM as well the pole sat near 0.7 MHz, and the rails
+* and the trim DAC behind them came up late.
+XRF1  NB   NBF  VSS  sky130_fd_pr__res_high_po_0p35 l=14
 
 XNR1  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XNR2  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -45,7 +45,10 @@ XPRD  PR   PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32 
 XPP   VDDQ GP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=340 ps=340   $ twice the first size, for loop gain with 13 mV across it at ss cold
 XP1   GPO  RP   VDDQ VDD  sky130_fd_pr__pfet_01v8 w=32  l=0.15 ad=9.28  as=9.28  pd=64.58  ps=64.58   $ with 32 sink units, holds VDDQ under 50 ohm at 20 MHz
 XPB   GPO  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    m=32 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPC   VDDQ VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* decoupling with a 550 ohm zero segment: the bare MIM put the output
+* pole of the loop too near its crossover (56 degrees at tt)
+XPC   pcz  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XPCR  VDDQ pcz  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
 
 * replica of 16 P fingers against its set point, 4:1
 XRP1  DP   VA   rpm   NW   sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=16 ad=1.8 as=1.8 pd=8.45 ps=8.45
@@ -63,7 +66,8 @@ XNB1  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32 
 XNB2  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNB3  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNB4  GNO  PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XNC   VSSQ VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XNC   ncz  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                      $ with a 550 ohm zero segment, as XPC
+XNCR  VSSQ ncz  VSS  sky130_fd_pr__res_high_po_1p41 l=1.18
 XNGC  GN   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 XRN1  DN   VA   rn1  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=16 ad=0.9 as=0.9 pd=4.45 ps=4.45

@@ -241,7 +241,7 @@ XRP1    M     VA    rpa   NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 
 XRP2    rpa   VA    VDDQ  NW   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * replica servo, M against VC
-* Eight NB tails slew PR and its 33 large gates within 300 ns at tt.
+* Eight NB tails slew PR and its 26 large gates within 300 ns at tt.
 XTS1    ts    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTS2    ts    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTS3    ts    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -254,14 +254,19 @@ XSA     Y     M     ts    VSS  sky130_fd_pr__nfet_01v8 w=8  l=1    ad=2.32 as=2.
 XSB     PRO   VC    ts    VSS  sky130_fd_pr__nfet_01v8 w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSPD    Y     Y     VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSPO    PRO   Y     VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
-* The 4.4 kohm in series with the Miller cap puts a zero near the second
-* pole at M; without it the margin is 50 degrees at ss cold.
+* The 8.8 kohm in series with the Miller cap puts a zero near the second
+* pole at M; with 4.4 kohm the margin was 51 degrees at ff hot.
 XSCC    PR    mz    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRZ1    mz    mz1   VSS  rawmul_trimdac_string
-XRZ2    mz1   M     VSS  rawmul_trimdac_string
+XRZ2    mz1   mz2   VSS  rawmul_trimdac_string
+XRZ3    mz2   mz3   VSS  rawmul_trimdac_string
+XRZ4    mz3   M     VSS  rawmul_trimdac_string
 
-* sources into M, 21 copies of the PR line
-* W=4 L=4 runs near 4 uA per square, where the PR mirror matches to about 1 %.
+* sources into M, 13.85 copies of the PR line
+* W=4 L=4 keeps the PR mirror's mismatch near 1 %.
+* The count sets the unit step against full scale: 21 copies gave a span
+* of 60 / 54 / 87 % at tt / ss cold / ff hot, and the last copy's width
+* centres the corner spread in the window of 80 to 126 %.
 XMS1     M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2     M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3     M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -275,14 +280,7 @@ XMS10    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1
 XMS11    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS12    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS13    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS14    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS15    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS16    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS17    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS18    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS19    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS20    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS21    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS14    M     PR    VDD   VDD  sky130_fd_pr__pfet_01v8 w=3.4 l=4   ad=0.99 as=0.99 pd=7.38 ps=7.38
 
 * wire loads
 CwM   M   VSS 10f
