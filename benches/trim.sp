@@ -107,8 +107,13 @@ end
 echo "simulated best code $&found"
 
 * full scale at the best code and at the centre code
-alter vinx dc = 0.08
-alter viny dc = 0.08
+* An operating point taken straight at full scale can fail to converge
+* and void the sample, so each one starts at zero input, where every code
+* has already converged, and ramps both inputs to 80 mV in 300 ns. The
+* slowest loop that the ramp moves, the P rail's, crosses over above
+* 2 MHz, so 700 ns of hold settle it.
+alter @vinx[pwl] = [ 0 0 300n 0.08 ]
+alter @viny[pwl] = [ 0 0 300n 0.08 ]
 compose tops values 0 32
 let tops[0] = found
 let k = 0
@@ -116,14 +121,26 @@ while k < 2
   let code = tops[k]
   if (k eq 0) | (found ne 32)
     alter vcode dc = $&code
-    op
-    let code = v(code)
-    let vx = v(xs) - v(vc)
-    let vy = v(ys) - v(vc)
-    let vout = v(outp) - v(outn)
+    tran 5n 1u
+    let n = length(time)
+    let fvdd = v(vdd)[n-1]
+    let fcode = v(code)[n-1]
+    let fvx = v(xs)[n-1] - v(vc)[n-1]
+    let fvy = v(ys)[n-1] - v(vc)[n-1]
+    let fvout = v(outp)[n-1] - v(outn)[n-1]
+    set result = $curplot
+    setplot new
+    set final = $curplot
+    * the first vector is the plot's scale, as vdd is in the op rows
+    let vdd = {$result}.fvdd
+    let code = {$result}.fcode
+    let vx = {$result}.fvx
+    let vy = {$result}.fvy
+    let vout = {$result}.fvout
     wrdata trim.txt code vx vy vout
-    destroy $curplot
     setplot $table
+    destroy $result
+    destroy $final
   end
   let k = k + 1
 end
