@@ -16,27 +16,35 @@ replica inverter and needs no bias current of its own.
 
 ::
 
-   X ─50Ω─►[inamp −1]──xn──►[polinv −1]──xp──┐   ┌──────── rawmul_core (drawn) ─────────┐
-   Y ─50Ω─►[inamp −1|−2]─yn─►[polinv −1]─yp──┼──►│ adders  v1p = −(xn + yn)/2 ...       │
-               ▲ RANGE                        │   │ squarer, four split-gate inverters   │
-   vcgen    ─► VC pin                         │   └──────────┬───────────────┬──────────┘
-   wellbias ─► NWC, the core's n-well         │        L     │               │  R
-   cmcomp   ─► common-mode return into L, R  │              │               │
-   bias     ─► PB, NLS, NB                    │              │               │
-   T5..T0 ─►[trimdac, squarer replica]── 4·(code − 32) units into L, R      │
-                                          [tia, Rf 2.2 kΩ, level shift]  [tia]
-                                          └─►[outbuf]─► OUTN             └─►[outbuf]─► OUTP
+   X ─50Ω─┬──────────────────────────────────── xp ─┐
+          └─►[inamp −1]───────────────────────── xn ─┤   rawmul_core (drawn)
+   Y ─50Ω───►[inamp_range −1|−2]─┬─►[polinv −1]─ yp ─┼─► adders, v1p = −(xp + yp)/2 ...
+               ▲ RANGE           └────────────── yn ─┘   squarer, P on VDDQ, N on VSSQ
+                                                          │ L                 │ R
+   vcgen    ─► VC pin                                    [tia, Rf 2.2 kΩ]    [tia]
+   wellbias ─► NWC, forward at slow and cold              │                   │
+   sqbias   ─► VDDQ, VSSQ, VA, from squarer replicas    [outbuf]─► OUTN     [outbuf]─► OUTP
+   bias     ─► PB, NLS, NB
+   T5..T0   ─►[trimdac, squarer replica]─ 4·(code − 32) units into L and R
 
-The input amplifiers and phase inverters give xn, xp, yn and yp at unity gain. Four adders form
-v1p, v1n, v2p and v2n, and the squarer's four split-gate inverters put (βn + βp)(v1² − v2²),
-which is proportional to vX·vY, into the difference of the currents into L and R. Two inverter
-transimpedance amplifiers hold L and R at VC and turn the currents into voltages, which two
-PMOS followers buffer onto the outputs. A 6-bit current-steering DAC, whose unit follows a
-replica of the squarer's full-scale current, trims the output offset, with code 32 as its zero.
-The RANGE pin doubles the gain of the Y amplifier for a ±40 mV high-sensitivity range. At slow
-process and cold, where the unit finger has no overdrive left at VC, a well loop biases the
-core's n-well forward by about 0.24 V, and a replica returns the common-mode current that the
-biased squarer then sinks from L and R. Every other n-well is on VDD.
+X itself is the positive phase xp, and an inverting amplifier at unity gain gives xn. The Y
+amplifier and a phase inverter give yn and yp, so yp passes the same stages in both ranges.
+Four adders form v1p, v1n, v2p and v2n, and the squarer's four split-gate inverters put
+(βn + βp)(v1² − v2²), which is proportional to vX·vY, into the difference of the currents into
+L and R. Two inverter transimpedance amplifiers hold L and R near VC and turn the currents
+into voltages, which two PMOS followers buffer onto the outputs. A 6-bit current-steering DAC,
+whose unit follows a replica of the squarer's fingers, trims the output offset, with code 32
+as its zero. The RANGE pin doubles the gain of the Y amplifier for a ±40 mV high-sensitivity
+range.
+
+The squarer's idle point sets its fourth-order term, so its P sources sit on VDDQ and its N
+sources on VSSQ, which rawmul_sqbias makes. Each rail is a common-source pass device in a
+flipped-follower loop, and a slow loop moves each rail until a replica of 16 squarer fingers,
+gates at the adders' idle level VA, carries four times its set point. The set points come
+from NB, partly through devices on the core's well. At slow process and cold, where the unit
+finger has no overdrive left at VC, a well loop biases the core's n-well forward by about
+0.32 V; the set points then rise, and the N half runs harder than the P half, whose rail is
+short of headroom. Every other n-well is on VDD.
 
 2. Pins
 =======
@@ -115,21 +123,17 @@ specification sets on the extracted core were simulated with rawmul_core drawn a
    * - Run
      - Command
      - Circuit
-   * - W
-     - the whole ``signoff run signoff/rawmul.toml`` at commit a8a355b, which took the DC
-       sweep point by point and had the well loop's earlier nulling resistor
+   * - X
+     - the whole ``signoff run signoff/rawmul.toml -j 4`` at commit 5c0560b
      - extracted core
-   * - D
-     - ``signoff sim signoff/rawmul.toml dcsweep --corner CORNER`` with the ramped sweep, at
-       this landing
-     - extracted core
-   * - L
-     - ``signoff sim signoff/rawmul.toml loop --corner ss_cold`` at this landing
-     - extracted core
-   * - S
-     - ``signoff sim signoff/rawmul.toml trim --corner CORNER --samples 0`` at this landing
-       (ss_cold, ff_hot), and a scratch run of the trim deck (tt)
-     - extracted core
+   * - C2
+     - the whole ``signoff run signoff/rawmul_core.toml`` at commit 971a9b6, whose netlists
+       are those of 5c0560b
+     - extracted core alone
+   * - Q
+     - ``python3 benches/blocks/run.py --benches sqbias tt ss_cold ff_hot`` at commit
+       971a9b6
+     - schematic
 
 The table below gives the channel's figures at the three sign-off corners. A blank cell is a
 corner that the specification does not set for that row.
@@ -146,138 +150,174 @@ corner that the specification does not set for that row.
      - Run
    * - Full scale FS
      - reported
-     - 160.6 mV
-     - 99.2 mV
-     - 67.8 mV
-     - W
+     - 167.4 mV
+     - 169.0 mV
+     - 89.8 mV
+     - X
    * - K, least squares over the DC sweep
      - reported
-     - 25.13 /V
-     - 15.34 /V
-     - 10.72 /V
-     - D
+     - 26.12 /V
+     - 25.76 /V
+     - 14.12 /V
+     - X
    * - Quadrant error
      - at most 10 %
-     - 0.51 %
-     - 1.97 %
-     - 2.05 %
-     - W
+     - 0.50 %
+     - 3.68 %
+     - 1.92 %
+     - X
    * - DC nonlinearity
      - at most 3 %
-     - 4.61 % (missed)
-     - 1.60 %
-     - 2.04 %
-     - D
+     - 2.15 %
+     - 3.82 % (missed)
+     - 1.54 %
+     - X
    * - THD, 80 mV at 10 MHz on vY
      - at most 1 %
-     - 0.527 %
-     - 1.232 % (missed)
-     - 0.201 %
-     - W
+     - 0.366 %
+     - 1.224 % (missed)
+     - 0.181 %
+     - X
    * - THD, stretch goal
      - at most 0.3 %
-     - 0.527 % (missed)
+     - 0.366 % (missed)
      -
      -
-     - W
+     - X
    * - −3 dB bandwidth from vY
      - at least 100 MHz
-     - 515 MHz
-     - 173 MHz
-     - 670 MHz
-     - W
+     - 464 MHz
+     - 154 MHz
+     - 613 MHz
+     - X
    * - Bandwidth, stretch goal
      - at least 300 MHz
-     - 515 MHz
+     - 464 MHz
      -
      -
-     - W
+     - X
    * - Range ratio, high over standard
      - 1.92 to 2.08
-     - 2.050
-     - 1.931
-     - 2.037
-     - W
+     - 2.069
+     - 1.941
+     - 2.044
+     - X
    * - High-range quadrant error
      - at most 10 %
-     - 2.21 %
-     - 1.45 %
-     - 3.11 %
-     - W
+     - 2.36 %
+     - 2.69 %
+     - 4.36 %
+     - X
    * - High-range output in vX alone
      - at most 2 % of its FS
-     - 0.79 %
-     - 0.88 %
-     - 1.64 %
-     - W
+     - 0.89 %
+     - 0.25 %
+     - 1.67 %
+     - X
    * - Offset after trim, worst of 20 samples
      - at most 1 % of FS
-     - 0.70 %
+     - 0.80 %
      -
      -
-     - W
+     - X
    * - Offset before trim, sigma of 20 samples
      - reported
-     - 8.58 % of FS
+     - 4.23 % of FS
      -
      -
-     - W
+     - X
    * - Trim span, 20 samples
      - 80 to 126 % of FS
-     - 82.3 to 110.8 %
+     - 71.3 to 114.9 % (missed)
      -
      -
-     - W
+     - X
    * - Trim span, nominal
      - 80 to 126 % of FS
-     - 94.7 %
-     - 80.5 %
-     - 127.0 % (missed)
-     - S
+     - 87.0 %
+     - 80.0 %
+     - 125.3 %
+     - X
    * - SNR, 1 kHz to 100 MHz, worst of four points
      - at least 50 dB
-     - 51.73 dB
+     - 51.65 dB
      -
      -
-     - W
+     - X
    * - Output noise at (+80, +80) mV
      - reported
-     - 416 µV rms
+     - 438 µV rms
      -
      -
-     - W
+     - X
    * - Supply power at full scale
      - at most 12 mW
-     - 11.43 mW
+     - 10.60 mW
      -
      -
-     - W
+     - X
    * - Phase margin, worst loop
      - at least 60°
-     - 62.8°
-     - 68.8°
-     - 78.1°
-     - W, L
+     - 62.2°
+     - 70.9°
+     - 68.5°
+     - X
    * - Start-up at codes 0 and 63
      - at most 1000 ns
-     - 512 ns
-     - 658 ns
-     - 620 ns
-     - W
+     - 674 ns
+     - 771 ns
+     - 661 ns
+     - X
    * - Model K against the channel's K
      - at most 5 %
-     - 0.05 %
-     - 2.45 %
-     - 0.47 %
-     - W
+     - 0.03 %
+     - 1.77 %
+     - 0.46 %
+     - X
 
 The trimmed offset, the spread before trim, the noise and the power are set at tt alone. The
-DC nonlinearity at tt, the THD at ss_cold and the nominal trim span at ff_hot miss their limits
-and are listed with their attempts (design notes, sections on THD, trim and DC nonlinearity).
-Run W read the DC nonlinearity point by point as 4.61, 1.56 and 2.04 %. The closing CI run at
-commit 6911e43 gave the same figures within rounding, except THD at ss_cold, 1.245 %. The error at tt is a
-cubic compression in vY that every stage adds to; the core's well bias that closed ss cold is
-held off at tt.
+DC nonlinearity and the THD at ss_cold and the trim span over the 20 samples miss their
+limits and are listed with their attempts (design notes 40 to 42). At ss cold the squarer's
+P rail is short of headroom (design note 38), and the THD there is set by the front end's and
+the TIA's distortion at 10 MHz (design note 40). The trim span's corner ratio fills the
+window, so the mismatch spread takes samples outside it (design note 41).
+
+The squarer's rails are given below, from rawmul_sqbias driving the squarer with its four
+gates at the adder copy's level VA, its outputs at VC and VC, NB and the core's well from
+their own blocks (run Q).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VDDQ, VSSQ
+     - 1.649, 0.142 V
+     - 1.697, 0.066 V
+     - 1.541, 0.306 V
+   * - Squarer's idle current from VDDQ and into VSSQ
+     - 156.6, 156.2 µA
+     - 184.3, 240.7 µA
+     - 154.2, 181.4 µA
+   * - VDDQ impedance at 1 kHz, 20 MHz, 300 MHz
+     - 0.21, 26.7, 75 Ω
+     - 0.58, 28.4, 33 Ω
+     - 0.49, 47.7, 88 Ω
+   * - VSSQ impedance at 1 kHz, 20 MHz, 300 MHz
+     - 0.03, 13.8, 139 Ω
+     - 0.02, 13.9, 86 Ω
+     - 0.06, 13.0, 147 Ω
+   * - Noise, 1 kHz to 100 MHz, VDDQ and VSSQ
+     - 150, 175 µV
+     - 91, 146 µV
+     - 172, 199 µV
+   * - Settling after the supply ramp
+     - 0.38 µs
+     - 0.54 µs
+     - 0.36 µs
 
 5. Typical characteristics
 ==========================
@@ -285,8 +325,9 @@ held off at tt.
 The plots below are made by benches/plots.py from the data of runs A, C and M, with
 ``make plots``. Each plot's footnote names its run. Runs A (the whole signoff run at commit
 ca4d24e), C (the step bench on the schematic at ca4d24e) and M (``make records`` at ce2bae3)
-are of the design before the core's well bias, the split Y amplifier, the level-shift servo and
-the trim DAC changes; the plots were not made again for this landing.
+are of the design before the core's well bias, the split Y amplifier, the level-shift servo,
+the trim DAC changes, the squarer's rails and X's positive phase from the input. The plots are
+older than every figure of section 4 and were not made again for this landing.
 
 .. figure:: dc_transfer.png
 
@@ -319,19 +360,20 @@ the trim DAC changes; the plots were not made again for this landing.
 =========
 
 rawmul_core, the four adders and the squarer, is drawn by layout/rawmul_core.py with
-klayout.db in one common-centroid array of two rows, 117.05 × 84.93 µm (9941 µm²). Each adder is
+klayout.db in one common-centroid array of two rows, 156.25 × 87.73 µm (13708 µm²). Each adder is
 split into two equal halves, and the eight halves sit with the squarer's four inverters in the
 order ABCD over DCBA, the lower row the upper turned by 180 degrees, so that v1 and v2 and the
 L and R sides share one centroid. Dummy fingers close both ends of every row. The PMOS sit in
-one n-well on NW, and a p-tap ring to VSS surrounds the block. ``make gds`` writes the GDS to
-build/gds/. The other blocks are not drawn.
+one n-well on NW, and a p-tap ring to VSS surrounds the block. The squarer's P sources are
+wired to the pin VDDQ and its N sources to VSSQ, the rails of rawmul_sqbias. ``make gds``
+writes the GDS to build/gds/. The other blocks are not drawn.
 
 .. figure:: rawmul_core.png
 
    The drawn core, made by layout/plot_core.py from the GDS.
 
 The table below gives the core's physical checks, from ``signoff run
-signoff/rawmul_core.toml`` at commit ce2bae3.
+signoff/rawmul_core.toml`` at commit 971a9b6 (run C2).
 
 .. list-table::
    :header-rows: 1
@@ -342,14 +384,14 @@ signoff/rawmul_core.toml`` at commit ce2bae3.
    * - DRC, Magic and the kit's KLayout deck
      - no violation
    * - LVS, netgen
-     - 80 devices and 9 ports match
+     - 80 devices and 11 ports match
    * - Extraction, capacitance only
-     - 2312 fF of wiring
+     - 3236 fF of wiring
    * - Layout fault, one squarer NMOS finger fewer
      - caught by LVS
-   * - core_nonlinearity, L and R held at VC
-     - 2.46, 7.11 and 0.16 % at tt, ss_cold and ff_hot, against the project's 1.7 %
-       (missed at tt and ss_cold)
+   * - core_nonlinearity, L and R held at VC, rails from rawmul_sqbias
+     - 0.66, 2.14 and 1.45 % at tt, ss_cold and ff_hot, against the project's 1.7 %
+       (missed at ss_cold)
 
 7. Behavioural model
 ====================
@@ -405,11 +447,15 @@ The product of the block gains gives K at three amplitude pairs, (80, 80), (40, 
 
 ::
 
-   K(ax, ay) = 2·gA·gB·gx·(gpx − 1)·gy·(gpy − 1)·ksq·Rt·gf
+   K(ax, ay) = 2·gA·gB·(gxp − gxn)·(gyp − gyn)·ksq·Rt·gf
 
-with the input amplifier and phase inverter gains gx, gpx (and gy, gpy) at each amplitude, the
-adder gains gA and gB and the squarer's gain ksq at that pair, the transimpedance Rt and the
-follower gain gf. The three values give K, CX and CY. QX, QY and OFFSET come from the squarer's
+with the gains from vX to xp and xn (and from vY to yp and yn) at each amplitude, the adder
+gains gA and gB and the squarer's gain ksq at that pair, the transimpedance Rt and the
+follower gain gf. The bench reads from the channel's netlist which input has a phase
+inverter: X has none, so gxp = 1 and gxn is the X amplifier's gain, and Y has one, so gyn is
+the Y amplifier's gain and gyp = gyn·gpy with the phase inverter's gain gpy. The squarer
+bench simulates rawmul_squarer on VDDQ and VSSQ from rawmul_sqbias, with its replicas on the
+adder copy's level VA. The three values give K, CX and CY. QX, QY and OFFSET come from the squarer's
 current at (80, 0), (0, 80) and (0, 0) mV, the trim terms from the DAC currents, RANGE_RATIO from
 the input amplifier's high-range gain at 40 mV over its gain at 80 mV, and BW_HZ from the −3 dB
 point of the product of the blocks' frequency responses. The bench also simulates the channel
@@ -417,9 +463,9 @@ itself, with the extracted core, at the same input points, runs the model in Ica
 points, and prints k_error_pct, the difference of the two Ks from the four quadrant points at
 ±80 mV over the channel's. It runs the model's testbench with the fitted parameters too.
 
-The fitted parameters are given below (run M, of the design before this landing; the model
-bench of run W gives the K errors of section 4). The block gains are printed for reference.
-QX, QY and OFFSET are zero to within rounding, because the schematic blocks are symmetric.
+The fitted parameters are given below (the model bench of run X). The block gains are
+printed for reference. QX, QY and OFFSET are zero to within rounding, because the schematic
+blocks are symmetric.
 
 .. list-table::
    :header-rows: 1
@@ -430,52 +476,60 @@ QX, QY and OFFSET are zero to within rounding, because the schematic blocks are 
      - ss_cold
      - ff_hot
    * - K (/V)
-     - 25.98
-     - 16.02
-     - 10.80
-   * - CX, CY (/V²)
-     - −2.87
-     - −2.05
-     - −0.50
+     - 26.42
+     - 25.44
+     - 14.01
+   * - CX (/V²)
+     - −0.35
+     - 3.98
+     - 0.54
+   * - CY (/V²)
+     - −1.37
+     - 1.72
+     - 0.06
    * - QX, QY (/V)
      - 0.000
      - 0.000
      - 0.000
    * - TRIM_ZERO (mV)
-     - −78.71
-     - −42.86
-     - −41.55
+     - −73.91
+     - −69.80
+     - −57.14
    * - TRIM_BIT0 (mV)
-     - 2.508
-     - 1.376
-     - 1.323
+     - 2.315
+     - 2.193
+     - 1.789
    * - RANGE_RATIO
-     - 2.090
-     - 1.938
-     - 2.043
+     - 2.082
+     - 1.929
+     - 2.042
    * - BW_HZ (MHz)
-     - 547.5
-     - 180.9
-     - 688.7
-   * - input amplifier, phase inverter gain at 80 mV
-     - −0.926, −0.926
-     - −0.958, −0.954
-     - −0.883, −0.885
+     - 493.2
+     - 174.3
+     - 640.9
+   * - gain to xn, X amplifier (xp is X, gain 1)
+     - −0.926
+     - −0.954
+     - −0.884
+   * - gains to yn and yp, Y amplifier and phase inverter
+     - −0.926, 0.857
+     - −0.958, 0.915
+     - −0.883, 0.781
    * - adder gain, each input
      - −0.463
-     - −0.475
+     - −0.453
      - −0.443
    * - squarer gain ksq (mA/V²)
-     - 10.74
-     - 7.61
-     - 6.70
+     - 10.38
+     - 13.18
+     - 7.76
    * - transimpedance Rt (Ω), follower gain
      - 1820, 0.938
-     - 1358, 0.954
+     - 1393, 0.953
      - 1643, 0.898
 
 The higher trim bits scale as the lowest does, within 0.5 %. The table below sets the model
-against the channel. The channel's figures are from run A, and the model's from run M.
+against the channel, both from the model bench of run X.
 
 .. list-table::
    :header-rows: 1
@@ -486,44 +540,36 @@ against the channel. The channel's figures are from run A, and the model's from 
      - ss_cold
      - ff_hot
    * - K from the quadrants at ±80 mV (/V)
-     - 25.03, 25.05
-     - 15.60, 15.52
-     - 10.73, 10.71
+     - 26.13, 26.12
+     - 26.37, 25.91
+     - 14.07, 14.13
    * - k_error_pct, limit 5 %
-     - 0.08 %
-     - 0.56 %
-     - 0.15 %
+     - 0.03 %
+     - 1.77 %
+     - 0.46 %
    * - K error at (40, 80) and (80, 40) mV
-     - 0.11 %
-     - 1.55 %
-     - 0.11 %
+     - 0.01, 0.06 %
+     - 1.75, 1.66 %
+     - 0.47, 0.45 %
    * - Offset at code 32 and zero input
-     - 1.256, 1.258 mV
-     - 0.742, 0.740 mV
-     - 0.676, 0.677 mV
-   * - Trim span, share of FS
-     - 98.0, 98.1 %
-     - 85.3, 85.0 %
-     - 122.2, 122.2 %
+     - −0.0105, −0.0106 mV
+     - −0.0379, −0.0372 mV
+     - 0.0035, 0.0035 mV
    * - Range ratio, as the range bench takes it
-     - 2.057, 2.057
-     - 1.920, 1.940
-     - 2.038, 2.037
+     - 2.067, 2.069
+     - 1.943, 1.941
+     - 2.043, 2.044
    * - −3 dB bandwidth
-     - 548, 515 MHz
-     - 181, 160 MHz
-     - 689, 674 MHz
-   * - DC nonlinearity, as the dcsweep bench takes it
-     - 4.34, 4.53 %
-     - 3.07, 8.10 %
-     - 0.74, 1.86 %
+     - 493, 464 MHz
+     - 174, 154 MHz
+     - 641, 613 MHz
 
-The model follows the channel's gain, compression, offset and trim at tt and ff_hot. Its form
-cannot carry the adders' (x − y)²(x + y) term that dominates at ss cold, so there its DC
-nonlinearity is less than half the channel's, and its surface must not stand in for the
-dcsweep bench there. The model's bandwidth, from block responses on the schematic, is 3 to 13 %
-above the channel's with the extracted core. The channel has a small vX² term (−0.12 mV at
-vX = 80 mV, tt, run A) that the symmetric schematic blocks do not show.
+The model follows the channel's gain, offset and range ratio within 1.8 % at every corner. Its
+bandwidth, from block responses on the schematic, is 5 to 13 % above the channel's with the
+extracted core. Its form carries a cubic compression of each input alone, which at ss cold
+does not hold the expansion that the forward-biased core gives there, so its surface must not
+stand in for the dcsweep bench; the model's own DC nonlinearity was not taken for this
+landing (``make records`` was not run).
 
 ``make records`` fits the model again at each corner and writes its linearity surface (vX and
 vY on a 33 × 33 grid, build/model/CORNER/surface.csv, with its DC nonlinearity in summary.txt)
@@ -535,7 +581,7 @@ and the pole's time constant, and exits non-zero on any failure.
 A planted fault exchanges the nets v1p and v2p inside rawmul_core, in the schematic and the
 layout script alike. No block's gain changes, while the channel's K collapses (−0.85 /V at
 tt), so k_error_pct reads 2220 to 4750 % over the three corners and model_k fails (faults
-check of run A).
+check of run A; run X's faults check catches it too).
 
 8. What was not run
 ===================
@@ -543,18 +589,20 @@ check of run A).
 The items below were not run or are not built, and are listed in the project's pending list
 with their figures.
 
-* The DC nonlinearity at tt, the THD at ss_cold and the nominal trim span at ff_hot miss their
+* The DC nonlinearity and the THD at ss_cold and the trim span over 20 samples miss their
   limits after the recorded attempts, and the drawn core's own nonlinearity misses the
-  project's 1.7 % at tt.
+  project's 1.7 % at ss_cold.
+* Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (a scratch
+  configuration, design note 42); the specification sets that row at the nominal corners, and
+  an offset trim of the X path, which the cause asks for, is not built.
 * A front-end gain that follows the overdrive was tried and not built; the core's well bias
-  stands in for it at ss cold.
-* The TIA's loop gain is 5.6 at tt against a budget of 20, and the balance of N and P strength
-  in the front end is measured only.
-* The trim DAC's two servos are shown stable in scratch runs only, not in the loop bench.
+  and the squarer's rail control stand in for it at ss cold.
+* The TIA's loop gain is 3.3 to 8.6 over the corners against a budget of 20, and the balance of
+  N and P strength in the front end is measured only.
 * Mismatch was simulated at tt alone, as the specification sets it, and only the core is drawn
-  and extracted; the other blocks are simulated on the schematic.
-* The block record of ``make blocks`` is from the design before this landing, apart from the
-  well bias bench, and the plots and the model parameter table of section 7 were not remade.
+  and extracted; the other blocks, rawmul_sqbias among them, are simulated on the schematic.
+* The plots of section 5 and the model records (``make records``) were not made again for
+  this landing.
 * The step response comes from the schematic, not from the extracted core.
 * The model carries no noise, no supply or temperature dependence within a corner, no mismatch
   and no second pole.

@@ -10,7 +10,9 @@ are the second set. Cases 18 to 20 came from the first corner runs of the channe
 changed the follower bias and the trim DAC's references. Cases 21 to 24 came from the
 review of the revision after the first channel, worked by reading and arithmetic like the
 first set. Cases 25 to 30 came from a review of the landed design after the model, which
-read the netlists and benches and re-ran the channel's decks. The failing cases of rows 1 to 17
+read the netlists and benches and re-ran the channel's decks. Cases 31 to 35 came from the
+review of the revision for linearity at typical (architecture, section 11), worked by reading
+and arithmetic. The failing cases of rows 1 to 17
 were worked out by hand from the plan's figures, before any simulation. Figures in the fix
 column are from the schematic, and name their run as the design notes do: (BENCH, CORNER)
 for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) for
@@ -226,8 +228,9 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        resistors)
      - an unplanned bias at one corner
      - the loop now biases the core's well alone on purpose, with its floor set for 0.24 V
-       at ss cold, its common-mode current returned by rawmul_cmcomp, and its phase margin
-       in the loop bench (design note 25); every other n-well is strapped to VDD
+       at ss cold and its phase margin in the loop bench (design note 25); every other n-well
+       is strapped to VDD. Its common-mode current was first returned by rawmul_cmcomp,
+       which the squarer's rail control has since replaced (finding 33)
      - stability (pm_well_deg, active at ss cold); dc_nonlinearity at ss cold
    * - 29
      - The high range's 11/16-unit input trips 0.96 mV off VC at tt and 2.58 mV at ss cold,
@@ -244,3 +247,65 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - a front-end gain that follows the overdrive was tried and is worse (design note 22);
        the core's well is biased forward at ss cold instead (design note 25)
      - dc_nonlinearity, thd and core_nonlinearity at ss cold
+   * - 31
+     - The squarer's rails carry its common-mode signal current, about 65 µA at full scale,
+       and near the null K moves about 0.95 % per mV of rail, so neither rail can be a
+       follower
+     - blocks dc_nonlinearity and thd
+     - each rail is a common-source pass device in a flipped-follower loop with a MIM,
+       started at VDD and VSS (design notes 33 and 41). VDDQ is 0.21, 0.58 and 0.49 Ω at 1 kHz,
+       26.7, 28.4 and 47.7 Ω at 20 MHz and 75, 33 and 88 Ω at 300 MHz, VSSQ 0.03, 0.02 and
+       0.06 Ω, 13.8, 13.9 and 13.0 Ω and 139, 86 and 147 Ω, and their noise from 1 kHz to
+       100 MHz is 150, 91 and 172 µV (VDDQ) and 175, 146 and 199 µV (VSSQ) (block sqbias,
+       tt, ss_cold and ff_hot, at commit 971a9b6). Ideal sources on both rails moved
+       THD at ss cold from 1.32 to 1.30 % (thd, ss_cold, scratch copy, design note 40)
+     - stability (rail and null loops at three corners); dc_nonlinearity, thd and snr with
+       rawmul_sqbias on transistors; block sqbias
+   * - 32
+     - yp taken from Y in the standard range and through the phase inverter in the high
+       range gives a range ratio of about 1.81 to 1.90
+     - blocks range_ratio
+     - Y keeps its phase inverter in both ranges and X alone takes its positive phase from
+       the input (design note 39): range_ratio 2.069, 1.941 and 2.044 (range, each corner,
+       run X of the datasheet)
+     - range_ratio, function_high and feedthrough_high at three corners
+   * - 33
+     - rawmul_cmcomp is sized for the landed squarer and sits on VDD and VSS, so with a
+       larger squarer half of the well bias's common-mode current goes unreturned
+     - blocks the follower's headroom at ss cold
+     - rawmul_cmcomp is removed: the rail control holds the squarer's P and N halves at
+       set points of their own, so the squarer's idle current into L and R no longer
+       follows the well bias. At ss cold L − VC is −7.3 mV at zero input, and L and R sit at
+       +31.0 and −60.2 mV at full scale, their mean −14.6 mV; at tt L − VC is +13.0 mV at
+       zero input, the TIA's own offset (scratch operating points of the quadrants deck of
+       the whole signoff run at commit b135fae). The 5 mV of the review is not met at zero
+       input at tt for that reason
+     - quadrants and the ss_cold rows
+   * - 34
+     - The trim DAC's replica on VDD and VSS stops following full scale once the squarer
+       sits on its own rails and grows
+     - blocks trim_span_corners and offset_trimmed
+     - the DAC's replica is made of the squarer's fingers on VDDQ, VSSQ and NWC at VA
+       (design note 33); trim_span_corners 87.0, 80.0 and 125.3 % (trim, each corner, at
+       commit 971a9b6, design note 41), offset_trimmed 0.80 % at worst over 20 samples
+       (trim, tt, same commit); trim_span over the 20 samples is 71.3 to 114.9 % and
+       missed. At the block benches' four crossings the channel's trim deck gives a span of
+       84.5, 105.3, 83.8 and 90.0 % (ss_cold_rc_low, ff_hot_rc_high, tt_r_low and
+       tt_r_high, trim, a scratch configuration that adds the crossings as corners, at
+       commit 5c0560b)
+     - trim_span_corners, trim_span and offset_trimmed
+   * - 35
+     - A one-finger replica has about 4 mV sigma of threshold mismatch against a null about
+       ±10 mV wide, a res_high_po reference adds 6 to 7 mV, and a replica that nulls its own
+       second difference also rests at zero current
+     - blocks dc_nonlinearity over mismatch
+     - replicas of 16 fingers a type, set points that are currents (no null of a second
+       difference, so no zero-current state) and rails that start at VDD and VSS. The set
+       points follow NB, whose resistor corner is not cancelled, because the channel's
+       best set point is not a constant current anyway (design note 33). Over five
+       mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % against 2.15 %
+       nominal, and K 23.4 to 29.3 /V (dcsweep, tt, scratch configuration with five samples,
+       at commit 971a9b6): the samples miss 3 %, mostly through an output term in vY alone
+       that the input offsets of the X path leave (design note 42); start-up at codes 0 and
+       63 is 674, 771 and 661 ns (startup, each corner, same commit)
+     - startup at three corners; the five-sample run (not in CI)

@@ -22,6 +22,15 @@ on the extracted core. Each figure names its run in one of three ways.
    * - (scratch, CORNER)
      - a single-device or single-block operating point or sweep made while sizing, which
        is not kept in the project and cannot be rerun from it
+   * - (BENCH, CORNER, scratch copy)
+     - ``signoff sim signoff/rawmul.toml BENCH --corner CORNER`` on a copy of the channel
+       with the change that the note names, which was not kept
+   * - (BENCH, CORNER, run W)
+     - the whole ``signoff run signoff/rawmul.toml`` at commit b135fae, the first whole
+       run with the squarer's rails
+   * - run X
+     - the whole ``signoff run signoff/rawmul.toml -j 4`` at commit 5c0560b, the
+       datasheet's run X
 
 1. Wide devices trip low
 ========================
@@ -422,7 +431,9 @@ of an adder with its input at VC and a one-eighth slice of a squarer inverter on
 well measure it, and a PMOS mirror puts sixteen copies into each of L and R. It can only
 source, so it is off wherever the well sits at VDD. Its slice trips 5.7 mV above the real
 adders at ss cold, so it returns a little too much and L sits 10.6 mV above VC there
-(scratch, ss_cold); a two-finger slice halved that but cost 0.1 mW at tt.
+(scratch, ss_cold); a two-finger slice halved that but cost 0.1 mW at tt. rawmul_cmcomp
+has since been removed: the squarer's rails now hold its P and N halves at set points of
+their own (notes 33 and 38, design review, finding 33).
 
 The floor is now four segments of l = 20 µm, and the loop holds the well 0.24 V below VDD at
 ss cold, 0.31 V at ss cold with low resistors and at VDD at tt, ff hot and the other crossings
@@ -510,7 +521,7 @@ against 0.9 % and 0.67 % predicted by their DC transfers, so the front end's own
 ss cold sets the figure. Holding the core's well by an ideal source did not change it (1.12 %
 against 1.11 %, scratch), and a deeper well bias (floor of l = 14 µm, 0.31 V at ss cold) gave
 1.13 % (scratch, ss_cold). The three attempts at this row are the core's well bias (1.23 %,
-thd, ss_cold, whole run W), the TIA of note 29 (1.20 %) and the deeper bias; the row stays
+thd, ss_cold, whole signoff run at commit a8a355b), the TIA of note 29 (1.20 %) and the deeper bias; the row stays
 listed.
 
 31. DC nonlinearity
@@ -617,3 +628,254 @@ cold and ff hot (dcsweep, each corner, extracted core; the ss cold DC figure is 
 whole run before the well loop's nulling resistor was halved), and takes about 7 minutes a
 corner. A first ramp that started at −80 mV read 4.98 % at ss cold, because the first point
 lay on the ramp's start.
+
+33. Squarer rails
+=================
+
+The squarer's idle point sets its fourth-order term, and neither a fixed rail offset nor a
+fixed current holds it over the corners (architecture, section 11). rawmul_sqbias moves the
+squarer's P sources to VDDQ and its N sources to VSSQ. Each rail is a common-source pass
+device in a flipped-follower loop with a 30 × 30 µm MIM, and both start at VDD and VSS. A
+slow loop moves each rail until a replica of 16 squarer fingers, gates on VA, carries four
+times its set point. VA comes from a copy of the adders with both inputs at VC, so the
+replicas see the squarer's own gate level.
+
+A first law held the replica at a constant current of about 3.25 µA a finger, which a
+scratch null map of the core alone pointed to; the core bench then gives 0.97, 1.02 and
+0.35 % at tt, ss cold and ff hot (core, each corner, with the rail control of that time). In the channel the front end's own cubic
+adds to the squarer's, so the set point that gives the least error is lower at tt and
+higher at ss cold. The table below gives the DC nonlinearity for the set point scaled by s
+from that first law (dcsweep, each corner, scratch copy of the channel with X's positive
+phase from the input and the reference filter of note 36, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - s
+     - tt
+     - ss cold
+     - ff hot
+   * - 1.00
+     - 3.55 %
+     - 3.31 %
+     - 1.84 %
+   * - 0.85
+     - 2.70 %
+     - not run
+     - 1.44 %
+   * - 0.75
+     - 2.00 %
+     - 4.93 %
+     - 1.65 %
+   * - 1.15
+     - not run
+     - 2.94 %
+     - not run
+
+The set points are therefore built from NB through two kinds of mirror output, some on VDD
+and some on the core's well. The well is forward only at ss cold, where the outputs on it
+carry about 1.5 times their tt current (scratch, ss_cold), so the set points rise there and
+not at tt or ff hot. Note 38 gives the headroom that limits the P rail at ss cold and the
+reason the N half is run harder than the P half there.
+
+34. Scratch runs in the sign-off's compatibility mode
+=====================================================
+
+signoff runs every deck with ``set ngbehavior=hsa``, and the first null maps of this design
+were made without it. They are not recorded here, and every scratch run since uses a
+.spiceinit with the sign-off's settings. The figures of note 33 all come from signoff's own
+runs.
+
+35. Node names that differ only in case
+=======================================
+
+When the adder copy was written into rawmul_sqbias, its internal nodes took the adder's names
+(na, nb, pa, pb). ngspice folds case, so nb became the port NB and the reference was joined
+to the copy's inner node, with no error or warning. The copy's nodes are now ana, anb, apa,
+apb and so on.
+
+36. Start-up of the reference filter
+====================================
+
+A filter of four 115 kΩ segments and two 30 × 30 µm MIMs (about 1.7 µs) on NB took the bias
+block's noise off the rail set points, but the channel then settled in 2439 ns (startup, tt),
+because the rails follow the filtered reference. One segment and a 20 × 20 µm MIM (about
+90 ns, a pole near 1.7 MHz) settle in 908 ns (startup, tt, scratch copy) and still filter the
+reference above 1.7 MHz. That estimate left out the gates of the rail's sink units on the
+filtered node; note 41 gives the filter as it now is.
+
+37. Multi-finger devices against single fingers
+===============================================
+
+The adder copy that sets VA was written with nf devices, as the adder's schematic is, while
+the drawn core has single fingers. The kit's models give the two forms different thresholds:
+the copy idled 5.2 mV below the extracted adders at ss cold and 4.9 mV above at ff hot
+(scratch, core bench operating point), more than the 3 mV null budget. The copy and the
+replicas are now single fingers with m and the drawn core's diffusion areas.
+
+38. Headroom of the P rail at ss cold
+=====================================
+
+At ss cold the squarer's P devices are near weak inversion even with VDDQ at VDD and the
+well 0.24 V forward: the P replica carried at most 45 µA, with VDDQ 11 mV below VDD, and its
+current fell by 30 % for 15 mV of rail (scratch, ss_cold). A set point above that drove the
+rail loop's input device off, so the loop had no gain (the loop bench read
+\|T\| = 6.6·10⁻⁸ at its lowest frequency, loop, ss_cold, scratch copy) and the rail became
+the pass device's on-resistance. Three changes keep the loop alive there. The well floor is
+three segments, which puts the well about 0.32 V forward at ss cold and lets the P replica
+reach 47 µA. The pass device is wider, so it keeps loop gain with about 13 mV across it.
+Three times the first width gave a rail_p loop gain of 92 at 67 degrees (loop, ss_cold,
+scratch copy) but put VDDQ at 99.9 Ω at 20 MHz at ff hot (block sqbias, scratch copy),
+because its gate slows the flipped follower. The landed pass device is twice the first
+width, and the follower's input device (32 µm) runs on 32 sink units: VDDQ is then 46.6 Ω at
+20 MHz at ff hot (block sqbias, ff_hot, before note 41's changes; 47.7 Ω after them), and the rail_p loop gain at ss cold is 28.2 at
+110.0 degrees (loop, ss_cold, at commit 971a9b6, with the zero segment of note 41). The P set point stays
+below the headroom, and the N half is run harder instead: its set point is a quarter of the
+P replica's current and three quarters from a mirror on the well, so N is 0.9 times P at tt
+and 1.2 times at ss cold (scratch, core bench operating point). Running N harder moved ss
+cold from 4.87 % (N set to the P replica's current) to 4.75 % (1.15 times at every corner), 3.87 % (1.3 times)
+and 3.77 % (the final form), while 1.3 times at every corner cost tt 0.8 points (dcsweep,
+each corner, scratch copies). A deeper well (two floor segments, 0.40 V, where the drive's
+clamp holds it) gave 5.69 %, because the adders on the same well expand, and a squarer P of
+twice the width gave 0.46 % at tt and 7.89 % at ss cold, because its fingers then run at
+half the current density (dcsweep, schematic core, scratch copies).
+
+39. Positive phases
+===================
+
+X's positive phase is now X itself, which removes one inverting stage from the x path: at
+tt the x³y term fell from −1.41 to −0.98 % of full scale, and the figure from 3.74 to 3.55 %
+with the previous rail control (dcsweep, tt, terms from a polynomial fit of its output). Taking Y's positive phase from the input too
+gave 0.99 % at tt but 4.98 % at ss cold and 3.58 % at ff hot, and THD 1.83 % at ss cold
+(dcsweep and thd, scratch copy), and it would need the high range's doubling moved into the
+core's adders (design review, finding 24). Y keeps its phase inverter, so yp passes the same
+stages in both ranges. The X pair's common mode is the inverting amplifier's gain error,
+3.5 to 12.7 % of vX over the corners; it reaches the output only through the squarer's odd
+term, which the equal P and N halves keep small at tt and ff hot.
+
+40. DC nonlinearity and THD with the rail control
+=================================================
+
+The table below gives this design's attempts at the two rows still missed at ss cold
+(dcsweep and thd, ss_cold, scratch copies, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - dc_nonlinearity at ss cold
+     - thd at ss cold
+   * - 10
+     - rail control with one set point from NB, X through its phase inverter
+     - 3.28 %
+     - 1.22 %
+   * - 11
+     - set point 1.15 times, X from the input
+     - 2.94 %
+     - 1.19 %
+   * - 12
+     - ideal sources on VDDQ and VSSQ at their DC levels
+     - not run
+     - 1.30 % against 1.32 % with the rail control
+   * - 13
+     - well floor of three and two segments, P rail at its headroom
+     - 2.85 and 3.51 %
+     - 1.30 and 1.27 %
+   * - 14
+     - the final form of note 38
+     - 3.77 %
+     - 1.22 %
+
+Attempts 11 and 13 hold the P rail at its headroom, where its loop has no gain (note 38), so
+they are not a design. THD at ss cold is set by the front end's and the TIA's distortion at
+10 MHz: at 1 MHz the output carries 0.43 % of second and 0.11 % of third harmonic, at 10 MHz
+0.96 % and 0.90 %, and yp − yn alone carries 0.52 % and 0.77 % at 10 MHz (scratch transient,
+ss_cold, attempt 12's circuit with its own rail control). L moves 45 mV for 80 mV at the TIA's output, because the TIA's loop gain is 3.4
+to 4.4 at ss cold (loop, ss_cold, scratch copy); note 29 gives the attempt at a TIA of more
+gain.
+
+41. Rail loops, start-up and trim span after the whole run
+==========================================================
+
+The whole signoff run of note 38's design (run W) found three faults that the scratch copies
+had not run. The rail loops had 56.5 degrees (rail_p, tt) and 59.1 and 56.4 degrees (rail_n,
+tt and ff hot), because the bare 30 × 30 µm MIM on each rail put the output pole close to the
+crossover of the flipped follower; the DAC's replica servo had 50.95 degrees at ff hot; and
+start-up took 1036.7, 1174.0 and 968.3 ns (loop and startup, each corner, run W).
+
+* Each rail MIM now has a 550 Ω segment in series, a zero below the crossover: rail_p 80.2,
+  110.0 and 84.8 degrees, rail_n 71.1, 75.2 and 68.5 degrees, and the rail_p loop gain at
+  ss cold 28.2 (loop, tt, ss_cold and ff_hot, at commit 971a9b6).
+* The replica servo's Miller zero resistor is 8.8 kΩ, not 4.4 kΩ: 84.8, 100.3 and
+  69.2 degrees (same runs). The worst loop of the channel is the R-side TIA at tt,
+  62.2 degrees.
+* Start-up was slow because the reference filter of note 36 also carried the gates of the
+  32 XPB sinks of the P rail's follower, about a 0.23 µs time constant in all, and the DAC,
+  whose unit follows the rails, settled last. The MIM of that filter is gone, the gates are
+  its capacitance, and its resistor is 14 µm long instead of 20 µm: the channel settles
+  in 674, 771 and 661 ns at codes 0 and 63 (startup, each corner, at commit 971a9b6), and
+  the rails alone in 0.38, 0.54 and 0.36 µs (block sqbias, each corner). The rails' noise
+  from 1 kHz to 100 MHz with the shorter filter is 150, 91 and 172 µV (VDDQ) and 175, 146
+  and 199 µV (VSSQ), inside the budget of 200 µV.
+
+The trim DAC's replica, built from the squarer's fingers on VDDQ, VSSQ and the core's well
+(design review, finding 34), delivers less current than the replica on VDD and VSS did, and
+with 21 PR copies into M the nominal span fell to 59.7, 54.1 and 86.7 % at tt, ss cold and
+ff hot, and to 50.2 to 79.1 % over 20 samples at tt (trim, run W). With 13.85 copies (13
+whole and one of 3.4/4) it is 87.0, 80.0 and 125.3 % (trim, each corner, at commit
+971a9b6), so trim_span_corners is met, but with almost no margin at ss cold and ff hot:
+the span's ratio from ss cold to ff hot is 1.566 against the window's 1.575. Over the 20
+samples at tt the span is 71.3 to 114.9 % (sigma 12.4 %), three samples below 80 %, so the
+row trim_span, judged over the samples, is missed; the trimmed offset is 0.80 % at worst
+(trim, tt, 20 samples, at commit 971a9b6). The two rows pull against each other: the
+corner ratio fills the window, so any spread from mismatch puts samples outside it. The
+attempts at trim_span are run W's 21 copies (50.2 to 79.1 %), the 13.85 copies above
+(71.3 to 114.9 %), and note 28's halved replica (77.4 to 110.3 % over scratch seeds,
+before the replica moved to the squarer's rails). The spread comes from the replica's
+output being a small difference of large currents (note 28); a replica with more fingers
+at the same density, with the copies scaled to match, is the next lever, at the cost of
+area and of the DAC's servo load.
+
+With the rail control the drawn core alone gives 0.66, 2.14 and 1.45 % at tt, ss cold and
+ff hot (core, each corner, whole ``signoff run signoff/rawmul_core.toml`` at commit 971a9b6):
+the project row core_nonlinearity is now met at tt and missed at ss cold, where the squarer's
+P rail is at its headroom (note 38). The whole channel run at commit 5c0560b (run X of the
+datasheet) gives 2.15, 3.82 and 1.54 % for dc_nonlinearity and 0.366, 1.224 and 0.181 % for
+THD; run W's 3.64 % at ss cold became 3.82 % with this note's filter and rail changes.
+
+42. DC nonlinearity over mismatch
+=================================
+
+The design review asked for the DC sweep over five mismatch samples at tt (finding 35). A
+scratch configuration that adds the dcsweep row with five samples at tt to the channel's
+configuration gives 5.24 to 7.95 % against 2.15 % nominal, and K from 23.4 to 29.3 /V
+(sigma 2.75 /V) (dcsweep, tt, five samples, at commit 971a9b6; the configuration is not kept
+in the project). A least-squares fit of each sample's slope error, in % of K times full
+scale, to the terms 1, vY, vX², vX·vY, vY², vX³ and vX·vY² (scratch fit of the samples'
+dcsweep data) puts most of it in the constant term, −2.05 to +6.42 % against 0.00 %
+nominal: an output term in vY alone, which the bench's slope against K·vX counts in full at
+vX = 0. The compression term vX·vY² moves from −0.84 to −3.17 % with K (nominal −1.86 %),
+so the squarer's null also moves with the samples.
+
+A term in vY alone is what a DC offset on the x side of the squarer's inputs gives: the
+quarter-square product turns an offset Δ on xp or xn into Δ·vY at the output, about 1.25 %
+of full scale for each mV. The adders' and the X inverting amplifier's trip points, and the
+squarer fingers' thresholds, all mismatch by about a mV or more. The trim DAC removes the
+output offset at zero input, not this term. The specification sets the DC nonlinearity at
+the nominal corners and mismatch at tt for the offset rows alone, so no row of the sign-off
+fails, but a part would miss 3 %. Not built yet: an offset trim on the X path (a second DAC
+into the X amplifier's output, trimmed against the vY feedthrough at vX = 0), or larger
+front-end and adder devices; it is listed in the pending list as mismatch_feedthrough.
+
+43. Full-scale points of the trim bench
+=======================================
+
+The trim bench took full scale at the best code and at code 32 as operating points straight
+at (+80, +80) mV, and the one at code 32, run after code 31, sometimes failed to converge and
+voided the sample (seen in scratch runs at tt). Each full-scale point is now a transient: its
+operating point is at zero input, where that code has already converged, and both inputs
+ramp to 80 mV in 300 ns and hold for 700 ns, about ten time constants of the slowest loop
+that the ramp moves. The output at the end equals the operating point's: 167.40 mV
+at (+80, +80) mV and code 32, and a span of 87.008 %, at tt both ways (trim, tt, at commits
+971a9b6 and 5c0560b).

@@ -10,37 +10,45 @@ section III.B). The channel runs from 1.71 to 1.89 V over −20 to 105 C with nf
 pfet_01v8, res_high_po and cap_mim_m3_1 only.
 
 ```
- X ─50Ω─►[inamp −1]────────xn─►[polinv −1]──xp──┐   ┌──────── rawmul_core (drawn) ─────────┐
- Y ─50Ω─►[inamp_range −1|−2]yn─►[polinv −1]─yp──┼──►│ adders  v1p = −(xn + yn)/2 ...       │
-             ▲ RANGE                             │   │ squarer, four split-gate inverters   │
- vcgen    ─► VC pin                              │   │ n-well NWC                           │
- wellbias ─► NWC, forward at slow and cold       │   └──────────┬───────────────┬──────────┘
- cmcomp   ─► returns the biased core's common-mode current into L and R
- bias     ─► PB, NLS, NB                         │        L     │               │  R
- T5..T0 ─►[trimdac, squarer replica]── 4·(code − 32) units into L, R         │
-                                        [tia, Rf 2.2 kΩ, level shift]  [tia]
-                                        └─►[outbuf]─► OUTN             └─►[outbuf]─► OUTP
+ X ─50Ω─┬──────────────────────────────────── xp ─┐
+        └─►[inamp −1]───────────────────────── xn ─┤   rawmul_core (drawn)
+ Y ─50Ω───►[inamp_range −1|−2]─┬─►[polinv −1]─ yp ─┼─► adders, v1p = −(xp + yp)/2 ...
+             ▲ RANGE           └────────────── yn ─┘   squarer, P on VDDQ, N on VSSQ
+                                                        │ L                 │ R
+ vcgen    ─► VC pin                                    [tia, Rf 2.2 kΩ]    [tia]
+ wellbias ─► NWC, forward at slow and cold              │                   │
+ sqbias   ─► VDDQ, VSSQ, VA, from squarer replicas    [outbuf]─► OUTN     [outbuf]─► OUTP
+ bias     ─► PB, NLS, NB
+ T5..T0   ─►[trimdac, squarer replica]─ 4·(code − 32) units into L and R
 ```
 
 Every inverter is built of the same finger (2/0.15 N and 8/0.15 P, each a series pair, at
 least four fingers a device), so each stage is biased at the replica's trip point VC. The
 squarer's NMOS are stacks of four 4/0.15 devices, the unit's β at four times its gate area,
-to cut their flicker noise. The input amplifiers and phase inverters run at unity gain with a
-load that is a copy of their input, and the adders at −1/2 on each input. The Y amplifier
-doubles its gain with RANGE high by switching off half of its load and switching in a
-two-thirds unit of three unit-width devices in series. Every n-well is on VDD except the
-core's, NWC, which rawmul_wellbias biases forward where a PMOS replica at VC carries less than
-a resistor-defined floor, about 0.24 V at ss cold and none at tt and ff hot. The biased core
-trips above VC, so the squarer then sinks a common-mode current from L and R, which
-rawmul_cmcomp measures on a slice of an adder and a squarer inverter and returns through a
-PMOS mirror. The trim DAC's unit follows a replica of the squarer's full-scale current, and
-code 32 is its zero. rawmul is a thin wrapper of rawmul_open, which brings each feedback loop
-out at a pair of pins so that the loop bench breaks every loop on the channel's own netlist.
+to cut their flicker noise. X's positive phase is X itself, and its negative phase comes from
+an inverting amplifier at unity gain with a load that is a copy of its input. Y passes its
+amplifier and a phase inverter of the same kind, so yp passes the same stages in both ranges,
+and the adders run at −1/2 on each input. The Y amplifier doubles its gain with RANGE high by
+switching off half of its load and switching in a two-thirds unit of three unit-width devices
+in series.
+
+The squarer has 16 fingers an inverter, with its P sources on VDDQ and its N sources on VSSQ.
+rawmul_sqbias makes each rail with a common-source pass device in a flipped-follower loop, and
+a slow loop moves each rail until a replica of 16 squarer fingers, gates on VA (the adders'
+idle level, from a copy of the adders), carries four times its set point. The set points come
+from NB, partly through devices on the core's well, so they rise where that well is forward;
+the N half then runs harder than the P half, whose rail is short of headroom at ss cold. Every
+n-well is on VDD except the core's, NWC, which rawmul_wellbias biases forward where a PMOS
+replica at VC carries less than a resistor-defined floor, about 0.32 V at ss cold and none at
+tt and ff hot. The trim DAC's unit follows a replica of the squarer's fingers on the same
+rails, well and gate level, and code 32 is its zero. rawmul is a thin wrapper of rawmul_open,
+which brings each feedback loop out at a pair of pins so that the loop bench breaks every loop
+on the channel's own netlist.
 
 rawmul_core is drawn by layout/rawmul_core.py in one common-centroid array of two rows: each
 adder in two halves and the squarer's four inverters, the lower row the upper turned by 180
 degrees, with dummies at every row end, one n-well on NW and a substrate ring to VSS
-(117.05 × 84.93 µm). The channel's benches simulate it extracted, capacitance only. The
+(156.25 × 87.73 µm). The channel's benches simulate it extracted, capacitance only. The
 picture, doc/rawmul_core.png, is made by
 `klayout -zz -r layout/plot_core.py -rd gds=build/gds/rawmul_core.gds -rd png=doc/rawmul_core.png`
 after `make gds`.
@@ -49,52 +57,53 @@ after `make gds`.
 
 The table below gives the channel's figures at the three sign-off corners, in the standard
 range and at trim code 32 unless the row says otherwise. They come from a whole
-`signoff run signoff/rawmul.toml` at commit a8a355b (run W), with rawmul_core drawn and
-extracted (capacitance only) and every other block on the schematic, except the DC
-nonlinearity, which comes from `signoff sim signoff/rawmul.toml dcsweep --corner CORNER` with
-the ramped DC sweep of design note 32 at the landing commit (run D). Run W used the DC sweep
-itself, with 4.61, 1.56 and 2.04 %, and the well loop's earlier nulling resistor; the loop
-figures at ss cold are from `signoff sim signoff/rawmul.toml loop --corner ss_cold` at the
-landing commit. The closing `.ci/run` on a fresh clone at commit 6911e43 (21.5 minutes) gave
-the same rows within rounding, except THD at ss_cold, 1.245 % after the well loop's change.
+`signoff run signoff/rawmul.toml -j 4` at commit 5c0560b (run X), with rawmul_core drawn and
+extracted (capacitance only) and every other block, rawmul_sqbias included, on the schematic.
+The core's own row comes from `signoff run signoff/rawmul_core.toml` at commit 971a9b6 (run
+C2), whose netlists are those of 5c0560b.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt, quadrant error | at most 10 % | 0.51 % | | | W | met |
-| function, quadrant error | at most 10 % | 0.51 % | 1.97 % | 2.05 % | W | met |
-| dc_nonlinearity | at most 3 % | 4.61 % | 1.60 % | 2.04 % | D | missed at tt |
-| thd | at most 1 % | 0.527 % | 1.232 % | 0.201 % | W | missed at ss_cold |
-| bandwidth | at least 100 MHz | 515 MHz | 173 MHz | 670 MHz | W | met |
-| range_ratio | 1.92 to 2.08 | 2.050 | 1.931 | 2.037 | W | met |
-| offset_trimmed, worst of 20 samples | at most 1 % | 0.70 % | | | W | met |
-| offset_untrimmed, sigma of 20 samples | reported | 8.58 % | | | W | reported |
-| snr, worst of four points | at least 50 dB | 51.73 dB | | | W | met |
-| power | at most 12 mW | 11.43 mW | | | W | met |
-| stability, worst loop | at least 60 deg | 62.8 deg | 68.8 deg | 78.1 deg | W, loop at ss_cold | met |
-| startup, codes 0 and 63 | at most 1000 ns | 512 ns | 658 ns | 620 ns | W | met |
-| model_k | at most 5 % | 0.05 % | 2.45 % | 0.47 % | W | met |
-| trim_span, project row, 20 samples | 80 to 126 % | 82.3 to 110.8 % | | | W | met |
-| trim_span_corners, project row, nominal | 80 to 126 % | 94.7 % | 80.5 % | 127.0 % | scratch tt, sim ss_cold and ff_hot | missed at ff_hot |
-| function_high, project row | at most 10 % | 2.21 % | 1.45 % | 3.11 % | W | met |
-| feedthrough_high, project row | at most 2 % | 0.79 % | 0.88 % | 1.64 % | W | met |
-| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 2.46 % | 1.01 % | 0.16 % | core, extracted core alone | missed at tt |
-| thd_stretch | at most 0.3 % | 0.527 % | | | W | missed (stretch) |
-| bandwidth_stretch | at least 300 MHz | 515 MHz | | | W | met (stretch) |
+| function_tt, quadrant error | at most 10 % | 0.50 % | | | X | met |
+| function, quadrant error | at most 10 % | 0.50 % | 3.68 % | 1.92 % | X | met |
+| dc_nonlinearity | at most 3 % | 2.15 % | 3.82 % | 1.54 % | X | missed at ss_cold |
+| thd | at most 1 % | 0.366 % | 1.224 % | 0.181 % | X | missed at ss_cold |
+| bandwidth | at least 100 MHz | 464 MHz | 154 MHz | 613 MHz | X | met |
+| range_ratio | 1.92 to 2.08 | 2.069 | 1.941 | 2.044 | X | met |
+| offset_trimmed, worst of 20 samples | at most 1 % | 0.80 % | | | X | met |
+| offset_untrimmed, sigma of 20 samples | reported | 4.23 % | | | X | reported |
+| snr, worst of four points | at least 50 dB | 51.65 dB | | | X | met |
+| power | at most 12 mW | 10.60 mW | | | X | met |
+| stability, worst loop | at least 60 deg | 62.2 deg | 70.9 deg | 68.5 deg | X | met |
+| startup, codes 0 and 63 | at most 1000 ns | 674 ns | 771 ns | 661 ns | X | met |
+| model_k | at most 5 % | 0.03 % | 1.77 % | 0.46 % | X | met |
+| trim_span, project row, 20 samples | 80 to 126 % | 71.3 to 114.9 % | | | X | missed in 3 samples |
+| trim_span_corners, project row, nominal | 80 to 126 % | 87.0 % | 80.0 % | 125.3 % | X | met |
+| function_high, project row | at most 10 % | 2.36 % | 2.69 % | 4.36 % | X | met |
+| feedthrough_high, project row | at most 2 % | 0.89 % | 0.25 % | 1.67 % | X | met |
+| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 0.66 % | 2.14 % | 1.45 % | C2, extracted core alone | missed at ss_cold |
+| thd_stretch | at most 0.3 % | 0.366 % | | | X | missed (stretch) |
+| bandwidth_stretch | at least 300 MHz | 464 MHz | | | X | met (stretch) |
 
-The loops of the stability row are the two TIAs, the level-shift servo and the core's well
-loop; the well loop is idle at tt and ff hot and has 82.9 degrees at ss cold, and the
-level-shift servo 81.9, 88.0 and 78.1 degrees. The trim DAC's own two servos have 74.7 to
-79.2 degrees in scratch runs and are not in the loop bench yet. rawmul_core is clean in
-Magic's and the kit's KLayout DRC and matched by netgen LVS; its finger tables did not
-change, so it was not redrawn. The planted faults are caught: the layout fault (one squarer
+The loops of the stability row are the two TIAs, the level-shift servo, the core's well loop
+(active at ss cold alone), the two squarer rails and their two set-point loops, and the trim
+DAC's replica and drive servos; the worst is the R-side TIA at tt. The squarer rails' own
+figures are in the datasheet (block sqbias). The issue's tighter budgets are not all met:
+dc_nonlinearity at most 2.0 % (missed at tt and ss_cold), thd at most 0.8 % (missed at
+ss_cold), snr at least 52 dB (51.65 dB) and range_ratio within 2.00 ± 3 % (2.069 at tt).
+Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (a scratch
+configuration with samples, design note 42); the specification sets that row at the nominal
+corners alone, and the cause is listed in signoff/pending.
+
+rawmul_core is clean in Magic's and the kit's KLayout DRC and matched by netgen LVS (80
+devices and 11 ports, run C2). The planted faults are caught: the layout fault (one squarer
 NMOS finger fewer) fails LVS, the squarer's outputs exchanged fail function_tt, the range
 control inverted fails range_ratio and v1p and v2p exchanged inside the core fail model_k.
 
 Rows still missed and parts not built yet are listed in signoff/pending, which CI prints.
 Design failures and the attempts at missed rows are in doc/notes.rst, and the design review
-table in doc/design_review.rst. The block record, doc/blocks.md, is from the design before
-this landing's changes and was not remade, except for the well bias bench, whose figures are
-in design note 25.
+table in doc/design_review.rst. The block record, doc/blocks.md, is from `make blocks` at
+commit 971a9b6.
 
 ## 2. Use
 
