@@ -257,7 +257,9 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        26.7, 28.4 and 47.7 Ω at 20 MHz and 75, 33 and 88 Ω at 300 MHz, VSSQ 0.03, 0.02 and
        0.06 Ω, 13.8, 13.9 and 13.0 Ω and 139, 86 and 147 Ω, and their noise from 1 kHz to
        100 MHz is 150, 91 and 172 µV (VDDQ) and 175, 146 and 199 µV (VSSQ) (block sqbias,
-       tt, ss_cold and ff_hot, at commit 971a9b6). Ideal sources on both rails moved
+       tt, ss_cold and ff_hot, at commit 971a9b6). The rails' devices give 21.6, 11.7 and
+       16.8 % of the channel's output noise power (block noise, each corner, ``make
+       blocks`` at commit 971a9b6). Ideal sources on both rails moved
        THD at ss cold from 1.32 to 1.30 % (thd, ss_cold, scratch copy, design note 40)
      - stability (rail and null loops at three corners); dc_nonlinearity, thd and snr with
        rawmul_sqbias on transistors; block sqbias
