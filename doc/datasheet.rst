@@ -463,7 +463,8 @@ itself, with the extracted core, at the same input points, runs the model in Ica
 points, and prints k_error_pct, the difference of the two Ks from the four quadrant points at
 ±80 mV over the channel's. It runs the model's testbench with the fitted parameters too.
 
-The fitted parameters are given below (the model bench of run X). The block gains are
+The fitted parameters are given below (the model bench of run X, fitted from block
+simulations on the schematic). The block gains are
 printed for reference. QX, QY and OFFSET are zero to within rounding, because the schematic
 blocks are symmetric.
 
@@ -529,7 +530,8 @@ blocks are symmetric.
      - 1643, 0.898
 
 The higher trim bits scale as the lowest does, within 0.5 %. The table below sets the model
-against the channel, both from the model bench of run X.
+against the channel, both from the model bench of run X: the model's figures from the fitted
+model in Icarus, the channel's from the channel with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -592,12 +594,13 @@ with their figures.
 * The DC nonlinearity and the THD at ss_cold and the trim span over 20 samples miss their
   limits after the recorded attempts, and the drawn core's own nonlinearity misses the
   project's 1.7 % at ss_cold.
-* Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (a scratch
-  configuration, design note 42); the specification sets that row at the nominal corners, and
+* Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
+  core, a scratch configuration at commit 971a9b6, design note 42); the specification sets that row at the nominal corners, and
   an offset trim of the X path, which the cause asks for, is not built.
 * A front-end gain that follows the overdrive was tried and not built; the core's well bias
   and the squarer's rail control stand in for it at ss cold.
-* The TIA's loop gain is 3.3 to 8.6 over the corners against a budget of 20, and the balance of
+* The TIA's loop gain is 3.3 to 8.6 over the corners (loop, extracted core, at commit
+  971a9b6) against a budget of 20, and the balance of
   N and P strength in the front end is measured only.
 * Mismatch was simulated at tt alone, as the specification sets it, and only the core is drawn
   and extracted; the other blocks, rawmul_sqbias among them, are simulated on the schematic.

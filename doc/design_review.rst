@@ -257,9 +257,9 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        26.7, 28.4 and 47.7 Ω at 20 MHz and 75, 33 and 88 Ω at 300 MHz, VSSQ 0.03, 0.02 and
        0.06 Ω, 13.8, 13.9 and 13.0 Ω and 139, 86 and 147 Ω, and their noise from 1 kHz to
        100 MHz is 150, 91 and 172 µV (VDDQ) and 175, 146 and 199 µV (VSSQ) (block sqbias,
-       tt, ss_cold and ff_hot, at commit 971a9b6). The rails' devices give 21.6, 11.7 and
+       tt, ss_cold and ff_hot, schematic, at commit 971a9b6). The rails' devices give 21.6, 11.7 and
        16.8 % of the channel's output noise power (block noise, each corner, ``make
-       blocks`` at commit 971a9b6). Ideal sources on both rails moved
+       blocks`` at commit 971a9b6, schematic). Ideal sources on both rails moved
        THD at ss cold from 1.32 to 1.30 % (thd, ss_cold, scratch copy, design note 40)
      - stability (rail and null loops at three corners); dc_nonlinearity, thd and snr with
        rawmul_sqbias on transistors; block sqbias
@@ -269,7 +269,7 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - blocks range_ratio
      - Y keeps its phase inverter in both ranges and X alone takes its positive phase from
        the input (design note 39): range_ratio 2.069, 1.941 and 2.044 (range, each corner,
-       run X of the datasheet)
+       run X of the datasheet, extracted core)
      - range_ratio, function_high and feedthrough_high at three corners
    * - 33
      - rawmul_cmcomp is sized for the landed squarer and sits on VDD and VSS, so with a
@@ -288,12 +288,12 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        sits on its own rails and grows
      - blocks trim_span_corners and offset_trimmed
      - the DAC's replica is made of the squarer's fingers on VDDQ, VSSQ and NWC at VA
-       (design note 33); trim_span_corners 87.0, 80.0 and 125.3 % (trim, each corner, at
-       commit 971a9b6, design note 41), offset_trimmed 0.80 % at worst over 20 samples
-       (trim, tt, same commit); trim_span over the 20 samples is 71.3 to 114.9 % and
+       (design note 33); trim_span_corners 87.0, 80.0 and 125.3 % (trim, each corner, extracted
+       core, at commit 971a9b6, design note 41), offset_trimmed 0.80 % at worst over 20 samples
+       (trim, tt, extracted core, same commit); trim_span over the 20 samples is 71.3 to 114.9 % and
        missed. At the block benches' four crossings the channel's trim deck gives a span of
        84.5, 105.3, 83.8 and 90.0 % (ss_cold_rc_low, ff_hot_rc_high, tt_r_low and
-       tt_r_high, trim, a scratch configuration that adds the crossings as corners, at
+       tt_r_high, trim, extracted core, a scratch configuration that adds the crossings as corners, at
        commit 5c0560b)
      - trim_span_corners, trim_span and offset_trimmed
    * - 35
@@ -306,8 +306,8 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        points follow NB, whose resistor corner is not cancelled, because the channel's
        best set point is not a constant current anyway (design note 33). Over five
        mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % against 2.15 %
-       nominal, and K 23.4 to 29.3 /V (dcsweep, tt, scratch configuration with five samples,
+       nominal, and K 23.4 to 29.3 /V (dcsweep, tt, extracted core, scratch configuration with five samples,
        at commit 971a9b6): the samples miss 3 %, mostly through an output term in vY alone
        that the input offsets of the X path leave (design note 42); start-up at codes 0 and
-       63 is 674, 771 and 661 ns (startup, each corner, same commit)
+       63 is 674, 771 and 661 ns (startup, each corner, extracted core, same commit)
      - startup at three corners; the five-sample run (not in CI)

@@ -729,7 +729,7 @@ scratch copy) but put VDDQ at 99.9 Ω at 20 MHz at ff hot (block sqbias, scratch
 because its gate slows the flipped follower. The landed pass device is twice the first
 width, and the follower's input device (32 µm) runs on 32 sink units: VDDQ is then 46.6 Ω at
 20 MHz at ff hot (block sqbias, ff_hot, before note 41's changes; 47.7 Ω after them), and the rail_p loop gain at ss cold is 28.2 at
-110.0 degrees (loop, ss_cold, at commit 971a9b6, with the zero segment of note 41). The P set point stays
+110.0 degrees (loop, ss_cold, extracted core, at commit 971a9b6, with the zero segment of note 41). The P set point stays
 below the headroom, and the N half is run harder instead: its set point is a quarter of the
 P replica's current and three quarters from a mirror on the well, so N is 0.9 times P at tt
 and 1.2 times at ss cold (scratch, core bench operating point). Running N harder moved ss
@@ -806,16 +806,16 @@ start-up took 1036.7, 1174.0 and 968.3 ns (loop and startup, each corner, run W)
 
 * Each rail MIM now has a 550 Ω segment in series, a zero below the crossover: rail_p 80.2,
   110.0 and 84.8 degrees, rail_n 71.1, 75.2 and 68.5 degrees, and the rail_p loop gain at
-  ss cold 28.2 (loop, tt, ss_cold and ff_hot, at commit 971a9b6).
+  ss cold 28.2 (loop, tt, ss_cold and ff_hot, extracted core, at commit 971a9b6).
 * The replica servo's Miller zero resistor is 8.8 kΩ, not 4.4 kΩ: 84.8, 100.3 and
-  69.2 degrees (same runs). The worst loop of the channel is the R-side TIA at tt,
+  69.2 degrees (same runs, extracted core). The worst loop of the channel is the R-side TIA at tt,
   62.2 degrees.
 * Start-up was slow because the reference filter of note 36 also carried the gates of the
   32 XPB sinks of the P rail's follower, about a 0.23 µs time constant in all, and the DAC,
   whose unit follows the rails, settled last. The MIM of that filter is gone, the gates are
   its capacitance, and its resistor is 14 µm long instead of 20 µm: the channel settles
-  in 674, 771 and 661 ns at codes 0 and 63 (startup, each corner, at commit 971a9b6), and
-  the rails alone in 0.38, 0.54 and 0.36 µs (block sqbias, each corner). The rails' noise
+  in 674, 771 and 661 ns at codes 0 and 63 (startup, each corner, extracted core, at commit 971a9b6), and
+  the rails alone in 0.38, 0.54 and 0.36 µs (block sqbias, each corner, schematic). The rails' noise
   from 1 kHz to 100 MHz with the shorter filter is 150, 91 and 172 µV (VDDQ) and 175, 146
   and 199 µV (VSSQ), inside the budget of 200 µV.
 
@@ -823,12 +823,12 @@ The trim DAC's replica, built from the squarer's fingers on VDDQ, VSSQ and the c
 (design review, finding 34), delivers less current than the replica on VDD and VSS did, and
 with 21 PR copies into M the nominal span fell to 59.7, 54.1 and 86.7 % at tt, ss cold and
 ff hot, and to 50.2 to 79.1 % over 20 samples at tt (trim, run W). With 13.85 copies (13
-whole and one of 3.4/4) it is 87.0, 80.0 and 125.3 % (trim, each corner, at commit
+whole and one of 3.4/4) it is 87.0, 80.0 and 125.3 % (trim, each corner, extracted core, at commit
 971a9b6), so trim_span_corners is met, but with almost no margin at ss cold and ff hot:
 the span's ratio from ss cold to ff hot is 1.566 against the window's 1.575. Over the 20
 samples at tt the span is 71.3 to 114.9 % (sigma 12.4 %), three samples below 80 %, so the
 row trim_span, judged over the samples, is missed; the trimmed offset is 0.80 % at worst
-(trim, tt, 20 samples, at commit 971a9b6). The two rows pull against each other: the
+(trim, tt, 20 samples, extracted core, at commit 971a9b6). The two rows pull against each other: the
 corner ratio fills the window, so any spread from mismatch puts samples outside it. The
 attempts at trim_span are run W's 21 copies (50.2 to 79.1 %), the 13.85 copies above
 (71.3 to 114.9 %), and note 28's halved replica (77.4 to 110.3 % over scratch seeds,
@@ -841,7 +841,7 @@ With the rail control the drawn core alone gives 0.66, 2.14 and 1.45 % at tt, ss
 ff hot (core, each corner, whole ``signoff run signoff/rawmul_core.toml`` at commit 971a9b6):
 the project row core_nonlinearity is now met at tt and missed at ss cold, where the squarer's
 P rail is at its headroom (note 38). The whole channel run at commit 5c0560b (run X of the
-datasheet) gives 2.15, 3.82 and 1.54 % for dc_nonlinearity and 0.366, 1.224 and 0.181 % for
+datasheet, extracted core) gives 2.15, 3.82 and 1.54 % for dc_nonlinearity and 0.366, 1.224 and 0.181 % for
 THD; run W's 3.64 % at ss cold became 3.82 % with this note's filter and rail changes.
 
 42. DC nonlinearity over mismatch
@@ -850,7 +850,7 @@ THD; run W's 3.64 % at ss cold became 3.82 % with this note's filter and rail ch
 The design review asked for the DC sweep over five mismatch samples at tt (finding 35). A
 scratch configuration that adds the dcsweep row with five samples at tt to the channel's
 configuration gives 5.24 to 7.95 % against 2.15 % nominal, and K from 23.4 to 29.3 /V
-(sigma 2.75 /V) (dcsweep, tt, five samples, at commit 971a9b6; the configuration is not kept
+(sigma 2.75 /V) (dcsweep, tt, five samples, extracted core, at commit 971a9b6; the configuration is not kept
 in the project). A least-squares fit of each sample's slope error, in % of K times full
 scale, to the terms 1, vY, vX², vX·vY, vY², vX³ and vX·vY² (scratch fit of the samples'
 dcsweep data) puts most of it in the constant term, −2.05 to +6.42 % against 0.00 %
@@ -877,5 +877,8 @@ voided the sample (seen in scratch runs at tt). Each full-scale point is now a t
 operating point is at zero input, where that code has already converged, and both inputs
 ramp to 80 mV in 300 ns and hold for 700 ns, about ten time constants of the slowest loop
 that the ramp moves. The output at the end equals the operating point's: 167.40 mV
-at (+80, +80) mV and code 32, and a span of 87.008 %, at tt both ways (trim, tt, at commits
-971a9b6 and 5c0560b).
+at (+80, +80) mV and code 32, and a span of 87.008 %, at tt both ways (trim, tt, extracted
+core, at commits 971a9b6 and 5c0560b). The first form of the change wrote each final point from
+a new plot whose first vector, code, became the file's scale column, so the header read "code
+code vx vy vout" and measure.py refused the file (trim, tt, scratch edit of the deck); the
+final point now writes vdd first, as the operating-point rows do.

@@ -91,8 +91,8 @@ DAC's replica and drive servos; the worst is the R-side TIA at tt. The squarer r
 figures are in the datasheet (block sqbias). The issue's tighter budgets are not all met:
 dc_nonlinearity at most 2.0 % (missed at tt and ss_cold), thd at most 0.8 % (missed at
 ss_cold), snr at least 52 dB (51.65 dB) and range_ratio within 2.00 ± 3 % (2.069 at tt).
-Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (a scratch
-configuration with samples, design note 42); the specification sets that row at the nominal
+Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
+core, a scratch configuration with samples at commit 971a9b6, design note 42); the specification sets that row at the nominal
 corners alone, and the cause is listed in signoff/pending.
 
 rawmul_core is clean in Magic's and the kit's KLayout DRC and matched by netgen LVS (80
