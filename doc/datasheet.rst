@@ -40,11 +40,13 @@ range.
 The squarer's idle point sets its fourth-order term, so its P sources sit on VDDQ and its N
 sources on VSSQ, which rawmul_sqbias makes. Each rail is a common-source pass device in a
 flipped-follower loop, and a slow loop moves each rail until a replica of 16 squarer fingers,
-gates at the adders' idle level VA, carries four times its set point. The set points come
-from NB, partly through devices on the core's well. At slow process and cold, where the unit
-finger has no overdrive left at VC, a well loop biases the core's n-well forward by about
-0.32 V; the set points then rise, and the N half runs harder than the P half, whose rail is
-short of headroom. Every other n-well is on VDD.
+gates at the adders' idle level VA, carries four times its set point. The set point places
+the squarer where its expansion cancels the front end's compression of vY, which grows at cold
+and at low supply. It is the sum of a Widlar current, which rises with temperature, and a tenth
+of a unit finger's current at VC, which falls with the supply, and a boost raises it at slow
+process, low supply and cold, where the unit finger carries less than two NB units. There a
+well loop also biases the core's n-well forward by about 0.32 V, and the N half runs harder
+than the P half, whose rail is short of headroom. Every other n-well is on VDD.
 
 2. Pins
 =======

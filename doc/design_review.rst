@@ -12,7 +12,8 @@ review of the revision after the first channel, worked by reading and arithmetic
 first set. Cases 25 to 30 came from a review of the landed design after the model, which
 read the netlists and benches and re-ran the channel's decks. Cases 31 to 35 came from the
 review of the revision for linearity at typical (architecture, section 11), worked by reading
-and arithmetic. The failing cases of rows 1 to 17
+and arithmetic. Case 36 came from runs of the channel at the crossings of the supply and
+temperature ranges. The failing cases of rows 1 to 17
 were worked out by hand from the plan's figures, before any simulation. Figures in the fix
 column are from the schematic, and name their run as the design notes do: (BENCH, CORNER)
 for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) for
@@ -311,3 +312,8 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        that the input offsets of the X path leave (design note 42); start-up at codes 0 and
        63 is 674, 771 and 661 ns (startup, each corner, extracted core, same commit)
      - startup at three corners; the five-sample run (not in CI)
+   * - 36
+     - DC nonlinearity 7.31 % at tt, 1.8 V and −20 °C: the front end compresses vY more at cold, and a nearly constant squarer set point stops cancelling it
+     - high
+     - set point from a Widlar current, a tenth of a unit finger and a slow-cold boost (design note 44)
+     - dc_nonlinearity_ranges, thd_ranges and the typical rows

@@ -882,3 +882,122 @@ core, at commits 971a9b6 and 5c0560b). The first form of the change wrote each f
 a new plot whose first vector, code, became the file's scale column, so the header read "code
 code vx vy vout" and measure.py refused the file (trim, tt, scratch edit of the deck); the
 final point now writes vdd first, as the operating-point rows do.
+
+44. Set point over the supply and temperature ranges
+====================================================
+
+The DC nonlinearity held at the three sign-off corners but missed by up to 2.5 times at the
+other crossings of 1.71 to 1.89 V and −20 to 105 °C: 7.31 % at tt, 1.8 V and −20 °C, 7.54 %
+at ff, 1.71 V and −20 °C, 4.48 % at tt, 1.71 V and 27 °C, and the THD reached 1.084 % at tt,
+1.71 V and −20 °C. The sign-off ran dcsweep and thd at tt, ss_cold and ff_hot only, so no
+row saw it. The rows dc_nonlinearity_ranges, thd_ranges and the two typical rows of each now
+run both benches at every crossing.
+
+The cause is the front end, not the squarer alone. With the channel's nodes written out, the
+product (X − xn)(yp − yn) of the front end's own outputs already carries most of the error:
+the Y amplifier and the phase inverter each compress vY by about 4 % at 80 mV at −20 °C, and
+yp − yn by 6.1 to 7.3 % (scratch DC sweep of inamp_range and polinv, schematic), against
+2.5 % at 27 °C and 0.8 % at ff hot. The squarer's expansion cancels it only where its set
+point makes it expand by as much. The previous set point, NB through mirrors, is nearly a
+constant current, about 2.5 µA a finger at every corner, which is right at 27 °C only.
+
+A map of the channel against a scale s on that set point (scratch three-curve dcsweep, 10 ns
+steps, extracted core; it reads 2.20 % against the whole bench's 2.148 % at tt) put the best
+scale near 0.72 at tt, 27 °C, 0.40 to 0.6 at −20 °C for every process at 1.89 V and for tt
+and ff at 1.71 V, near 1.0 at ff hot, and 1.25 or more at ss, 1.71 V and −20 °C, where the
+P rail is then at its headroom. That corner is the exception. The well depth does not explain
+it (four and five floor segments gave the same figures), and the unit finger's current at VC
+is a third of its value at any other crossing there.
+
+The set point PR is now built from three currents (rawmul_sqbias).
+
+* A Widlar source, fed by one NB copy, puts about 70 mV over a res_high_po resistor in weak
+  inversion. Its current rises with temperature.
+* A tenth of the N half of one unit finger at VC falls with the supply and at cold.
+* A boost of 3.1 times the excess of two NB units over that finger's current is zero at every
+  crossing but ss, 1.71 V and −20 °C, where it holds the set point near its previous value.
+
+The table gives the attempts (scratch three-curve dcsweep of the channel, extracted core,
+figures in %). Attempt 15 was the Widlar current less one NB copy, attempt 16 the Widlar
+current plus 0.075 of the unit finger, and attempt 17 the form above. The fits behind 16 and
+17 are least-squares fits of the mapped best currents to the Widlar and unit-finger currents,
+with ss at 1.71 V and −20 °C left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - before
+     - 15
+     - 16
+     - 17
+   * - tt, 1.8 V, 27 °C
+     - 2.20
+     - 1.81
+     - 1.21
+     - 1.55
+   * - tt, 1.8 V, −20 °C
+     - 6.85
+     - 2.42
+     - 2.81
+     - 2.47
+   * - tt, 1.71 V, −20 °C
+     - 6.10
+     - 2.42
+     - 3.15
+     - 2.49
+   * - tt, 1.71 V, 27 °C
+     - 4.49
+     - 2.61
+     - 2.36
+     - 2.25
+   * - ss, 1.71 V, −20 °C
+     - 3.17
+     - 5.34
+     - 4.84
+     - 3.17
+   * - ss, 1.89 V, −20 °C
+     - 5.50
+     - 4.66
+     - 2.28
+     - 2.88
+   * - ff, 1.71 V, −20 °C
+     - 7.05
+     - 2.96
+     - 3.67
+     - 3.12
+   * - ff, 1.89 V, −20 °C
+     - 4.25
+     - 3.14
+     - 1.44
+     - 1.26
+   * - ff, 1.89 V, 105 °C
+     - 1.46
+     - 2.48
+     - 1.74
+     - 1.92
+   * - tt, 1.89 V, 105 °C
+     - not run
+     - 3.04
+     - 2.27
+     - 2.12
+   * - tt, 1.89 V, −20 °C
+     - not run
+     - 4.43
+     - 2.06
+     - 1.79
+   * - ss, 1.89 V, 105 °C
+     - not run
+     - 4.68
+     - 4.30
+     - 4.13
+   * - ff, 1.71 V, 105 °C
+     - 3.21 (whole bench)
+     - 3.32
+     - 3.44
+     - 3.58
+
+At ss, 1.89 V and 105 °C and at ff, 1.71 V and 105 °C the front end's own product carries a
+square term in vY of 3.5 % of its own (same scratch runs), which no setting of the squarer's
+even law removes. The DC nonlinearity there, and at ss cold, stays in the pending list. The
+whole sign-off figures of attempt 17 are those of the datasheet.

@@ -3,10 +3,14 @@
 * ----------------------------------------------------------------------
 * Each rail is a common-source pass device in a flipped-follower loop.
 * A slow loop moves each rail until a replica of 16 squarer fingers,
-* gates on VA, carries four times its set point. The set points come
-* from NB, partly through devices on the core's well, so that they rise
-* where the well is forward (ss cold): there the P rail is short of
-* headroom, and the N half is run harder than the P half instead.
+* gates on VA, carries four times its set point. The set point is not
+* the squarer's own null: its fourth-order term must cancel the front
+* end's compression, which grows at cold and at low supply, so the set
+* point is a Widlar current, which rises with temperature, plus a tenth
+* of a unit finger's current at VC, which falls with supply. Where the
+* unit finger carries less than two NB units (slow, cold and low supply)
+* a boost runs the squarer harder, and part of the set point sits on
+* the core's well, which is forward there.
 
 .subckt rawmul_sqbias_open VDD VSS NW VC NB VDDQ VSSQ VA GPO GP GNO GN RPO RP RNO RN
 
@@ -29,15 +33,39 @@ XMAPO1 VA   VA   apo  NW   sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=1.8 as=1.8 
 XMAPO2 apo  VA   VDD  NW   sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=1.8 as=1.8 pd=8.45 ps=8.45
 
 * reference from NB, low-pass filtered
-* The filter's capacitance is the gates of the 32 XPB sinks and the four
-* XNR copies; with a MIM as well the pole sat near 0.7 MHz, and the rails
-* and the trim DAC behind them came up late.
+* The filter's capacitance is the gates of the 32 XPB sinks and the
+* three NB copies below; with a MIM as well the pole sat near 0.7 MHz,
+* and the rails and the trim DAC behind them came up late.
 XRF1  NB   NBF  VSS  sky130_fd_pr__res_high_po_0p35 l=14
 
-XNR1  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XNR2  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XNR3  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
-XNR4  PR   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+* ---- set point PR ----
+* Widlar source from one NB copy, about 70 mV over its resistor
+XLC1  WP   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLC2  WP   WP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XLC3  WI   WP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XLW1  WI   WI   VSS  VSS  sky130_fd_pr__nfet_01v8 w=10  l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
+XLW2  PR   WI   WS   VSS  sky130_fd_pr__nfet_01v8 w=68  l=2    ad=19.72 as=19.72 pd=136.58 ps=136.58   $ 6.8 times XLW1, weak inversion at every corner
+XLRW  WS   VSS  VSS  sky130_fd_pr__res_high_po_0p35 l=16.5
+
+* a tenth of the N half of one unit finger at VC
+XLT1  UD   VC   us   VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLT2  us   VC   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLTD  UD   UD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=1    ad=4.64  as=4.64  pd=32.58  ps=32.58
+XLTO  UN   UD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.6 l=1    ad=0.46  as=0.46  pd=3.78   ps=3.78
+XLTN  UN   UN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLTS  PR   UN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* boost, 3.1 times the excess of two NB units over the unit finger
+* XLB1 leaves triode only where the finger falls below two NB units, so
+* XLBD carries nothing at every other corner.
+XLB1  BD   UD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=1    ad=4.64  as=4.64  pd=32.58  ps=32.58
+XLB2  BD   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLB3  BD   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLBD  BD   BD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XLBO  BDN  BD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=12.4 l=2   ad=3.6   as=3.6   pd=25.38  ps=25.38
+XLBN  BDN  BDN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLBS  PR   BDN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+
 XPRD  PR   PR   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8   l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---- P rail ----
