@@ -237,9 +237,9 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - The high range's 11/16-unit input trips 0.96 mV off VC at tt and 2.58 mV at ss cold,
        an output term in vX alone that trim cannot remove
      - margin on the high range
-     - a two-thirds unit of three unit-width devices in series; the vX term is 0.76, 1.01
-       and 1.63 % of the high range's full scale (quadrants_high, each corner, design
-       note 24)
+     - a two-thirds unit of three unit-width devices in series, 0.6 of a unit since
+       design note 44; the vX term is 0.76, 1.01 and 1.63 % of the high range's full
+       scale (quadrants_high, each corner, design note 24)
      - project rows function_high and feedthrough_high at three corners
    * - 30
      - At ss cold the unit finger is below threshold at VC, so the core's ±80 mV inputs have
@@ -313,7 +313,7 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
        63 is 674, 771 and 661 ns (startup, each corner, extracted core, same commit)
      - startup at three corners; the five-sample run (not in CI)
    * - 36
-     - DC nonlinearity 7.31 % at tt, 1.8 V and −20 °C: the front end compresses vY more at cold, and a nearly constant squarer set point stops cancelling it
+     - DC nonlinearity 7.12 % at tt, 1.8 V, −20 °C: the front end compresses more at cold, and a constant squarer set point stops cancelling it
      - high
-     - set point from a Widlar current, a tenth of a unit finger and a slow-cold boost (design note 44)
-     - dc_nonlinearity_ranges, thd_ranges and the typical rows
+     - set point of a Widlar current, a unit-finger share and a slow-cold boost (design note 44)
+     - the rows at every crossing

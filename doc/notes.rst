@@ -886,11 +886,12 @@ final point now writes vdd first, as the operating-point rows do.
 44. Set point over the supply and temperature ranges
 ====================================================
 
-The DC nonlinearity held at the three sign-off corners but missed by up to 2.5 times at the
-other crossings of 1.71 to 1.89 V and −20 to 105 °C: 7.31 % at tt, 1.8 V and −20 °C, 7.54 %
-at ff, 1.71 V and −20 °C, 4.48 % at tt, 1.71 V and 27 °C, and the THD reached 1.084 % at tt,
-1.71 V and −20 °C. The sign-off ran dcsweep and thd at tt, ss_cold and ff_hot only, so no
-row saw it. The rows dc_nonlinearity_ranges, thd_ranges and the two typical rows of each now
+The DC nonlinearity held at the three sign-off corners but missed by more than twice its
+limit at other crossings of 1.71 to 1.89 V and −20 to 105 °C: 7.12 % at tt, 1.8 V and −20 °C,
+7.33 % at ff, 1.71 V and −20 °C and 4.58 % at tt, 1.71 V and 27 °C (scratch five-curve
+dcsweep with 10 ns steps, extracted core; the same copy with the bench's nine curves and 2 ns
+steps gives the whole bench's 2.148 % at tt). The sign-off ran dcsweep and thd at tt, ss_cold
+and ff_hot only, so no row saw it. The rows dc_nonlinearity_ranges, thd_ranges and the two typical rows of each now
 run both benches at every crossing.
 
 The cause is the front end, not the squarer alone. With the channel's nodes written out, the
@@ -914,14 +915,20 @@ The set point PR is now built from three currents (rawmul_sqbias).
 * A Widlar source, fed by one NB copy, puts about 70 mV over a res_high_po resistor in weak
   inversion. Its current rises with temperature.
 * A tenth of the N half of one unit finger at VC falls with the supply and at cold.
-* A boost of 3.1 times the excess of two NB units over that finger's current is zero at every
-  crossing but ss, 1.71 V and −20 °C, where it holds the set point near its previous value.
+* A boost of 4.75 times the excess of two NB units over that finger's current is zero at
+  every crossing but ss, 1.71 V and −20 °C (its set point is unchanged to the microvolt at
+  the other ones run, scratch operating points). There it holds the squarer where it was
+  before, with the P rail a few millivolts inside VDD and its loop alive (note 38).
 
-The table gives the attempts (scratch three-curve dcsweep of the channel, extracted core,
-figures in %). Attempt 15 was the Widlar current less one NB copy, attempt 16 the Widlar
-current plus 0.075 of the unit finger, and attempt 17 the form above. The fits behind 16 and
-17 are least-squares fits of the mapped best currents to the Widlar and unit-finger currents,
-with ss at 1.71 V and −20 °C left out.
+The attempts are in the table below (scratch three-curve dcsweep of the channel, extracted
+core, figures in %). Attempt 15 was the Widlar current less one NB copy. Attempt 16 was the
+Widlar current plus a share of the unit finger, fitted by least squares to the mapped best
+currents with ss at 1.71 V and −20 °C left out; its scratch copy named a node TN, which
+ngspice joined to the N set point's node tn (note 35's trap again), so the unit finger's
+share also went into the N set point, and its figures are those of that copy. Attempt 17 is
+the committed form with a boost of 3.1 times. The boost of 3.1 times left ss cold with less
+current than before, 4.60 % there against 3.82 % (dcsweep, ss_cold, whole run of attempt 17),
+and the present 4.75 times puts its operating point back on the earlier one.
 
 .. list-table::
    :header-rows: 1
@@ -934,70 +941,90 @@ with ss at 1.71 V and −20 °C left out.
    * - tt, 1.8 V, 27 °C
      - 2.20
      - 1.81
-     - 1.21
      - 1.55
+     - 0.96
    * - tt, 1.8 V, −20 °C
      - 6.85
      - 2.42
-     - 2.81
      - 2.47
+     - 2.62
    * - tt, 1.71 V, −20 °C
      - 6.10
      - 2.42
-     - 3.15
      - 2.49
+     - 2.07
    * - tt, 1.71 V, 27 °C
      - 4.49
      - 2.61
-     - 2.36
      - 2.25
+     - 2.16
    * - ss, 1.71 V, −20 °C
      - 3.17
      - 5.34
-     - 4.84
      - 3.17
+     - 3.86
    * - ss, 1.89 V, −20 °C
      - 5.50
      - 4.66
-     - 2.28
      - 2.88
+     - 2.56
    * - ff, 1.71 V, −20 °C
      - 7.05
      - 2.96
-     - 3.67
      - 3.12
+     - 3.28
    * - ff, 1.89 V, −20 °C
      - 4.25
      - 3.14
-     - 1.44
      - 1.26
+     - 2.05
    * - ff, 1.89 V, 105 °C
      - 1.46
      - 2.48
-     - 1.74
      - 1.92
+     - 1.72
    * - tt, 1.89 V, 105 °C
      - not run
      - 3.04
-     - 2.27
      - 2.12
+     - 2.29
+   * - tt, 1.71 V, 105 °C
+     - not run
+     - 1.43
+     - not run
+     - 1.74
+   * - ss, 1.71 V, 105 °C
+     - not run
+     - 0.89
+     - not run
+     - 1.85
    * - tt, 1.89 V, −20 °C
      - not run
      - 4.43
-     - 2.06
      - 1.79
+     - not run
    * - ss, 1.89 V, 105 °C
      - not run
      - 4.68
-     - 4.30
      - 4.13
+     - not run
    * - ff, 1.71 V, 105 °C
-     - 3.21 (whole bench)
+     - not run
      - 3.32
-     - 3.44
      - 3.58
+     - not run
 
-At ss, 1.89 V and 105 °C and at ff, 1.71 V and 105 °C the front end's own product carries a
-square term in vY of 3.5 % of its own (same scratch runs), which no setting of the squarer's
-even law removes. The DC nonlinearity there, and at ss cold, stays in the pending list. The
-whole sign-off figures of attempt 17 are those of the datasheet.
+The three-curve copy reads low where the error peaks on the inner curves of vX: at ss,
+1.89 V and −20 °C it gave 2.56 % against the whole bench's 3.12 %. At ss, 1.89 V and 105 °C
+and at ff, 1.71 V and 105 °C the front end's own product carries a square term in vY of
+about 3.5 % of its own (same scratch runs), which no setting of the squarer's even law
+removes. The crossings still missed are listed with the rows dc_nonlinearity_ranges and
+thd_ranges in the pending list, with the figures of the whole run.
+
+The squarer's expansion also raises the high range's gain at ±40 mV, where the core sees the
+full ±80 mV: the range ratio rose from 2.069 to 2.087 at tt (range, tt, whole run of attempt
+17). The high range's extra input is now three 0.9-width devices in series, 0.6 of a unit,
+which puts it at 2.0715, 1.9319 and 2.0237 at tt, ss_cold and ff_hot and lowers the high
+range's vX term at ff hot from 1.68 to 1.22 % (range and quadrants_high, scratch copies of
+the whole run's decks with the extracted core). It acts in the high range alone, so no figure
+of the standard range moves.

@@ -31,16 +31,17 @@ XMNB2 NB  GN  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd
 XMPB1 OUT GP  PB  NW sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMPB2 PB  GP  VDD NW sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* extra two-thirds unit for the high range only, three unit-width
-* devices in series on each side, so it trips with the fingers; it makes
-* up for the gain lost to the input's own gds, which stays when the
-* switched half is off, and to the compression at 80 mV at ss cold
-XMNQ1 OUT GQN NQ1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNQ2 NQ1 GQN NQ2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNQ3 NQ2 GQN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPQ1 OUT GQP PQ1 NW  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPQ2 PQ1 GQP PQ2 NW  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPQ3 PQ2 GQP VDD NW  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* extra 0.6 unit for the high range only, three 0.9-width devices in
+* series on each side, so it trips with the fingers; it makes up for the
+* gain lost to the input's own gds, which stays when the switched half
+* is off. A two-thirds unit put the ratio at 2.087 at tt once the squarer
+* was set to expand against the front end's compression.
+XMNQ1 OUT GQN NQ1 VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMNQ2 NQ1 GQN NQ2 VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMNQ3 NQ2 GQN VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMPQ1 OUT GQP PQ1 NW  sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=14.98 ps=14.98
+XMPQ2 PQ1 GQP PQ2 NW  sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=14.98 ps=14.98
+XMPQ3 PQ2 GQP VDD NW  sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=14.98 ps=14.98
 XMTQN IN  RANGE  GQN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTQM IN  RANGEB GQN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTQP IN  RANGE  GQP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

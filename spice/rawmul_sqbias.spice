@@ -55,14 +55,14 @@ XLTO  UN   UD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.6 l=1    ad=0.46  as=0.46 
 XLTN  UN   UN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XLTS  PR   UN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* boost, 3.1 times the excess of two NB units over the unit finger
+* boost, 4.75 times the excess of two NB units over the unit finger
 * XLB1 leaves triode only where the finger falls below two NB units, so
 * XLBD carries nothing at every other corner.
 XLB1  BD   UD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=1    ad=4.64  as=4.64  pd=32.58  ps=32.58
 XLB2  BD   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XLB3  BD   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XLBD  BD   BD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XLBO  BDN  BD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=12.4 l=2   ad=3.6   as=3.6   pd=25.38  ps=25.38
+XLBO  BDN  BD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=19  l=2    ad=5.51  as=5.51  pd=38.58  ps=38.58   $ holds ss cold where the P rail keeps its loop gain
 XLBN  BDN  BDN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XLBS  PR   BDN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 

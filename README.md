@@ -29,15 +29,18 @@ to cut their flicker noise. X's positive phase is X itself, and its negative pha
 an inverting amplifier at unity gain with a load that is a copy of its input. Y passes its
 amplifier and a phase inverter of the same kind, so yp passes the same stages in both ranges,
 and the adders run at −1/2 on each input. The Y amplifier doubles its gain with RANGE high by
-switching off half of its load and switching in a two-thirds unit of three unit-width devices
+switching off half of its load and switching in a 0.6 unit of three 0.9-width devices
 in series.
 
 The squarer has 16 fingers an inverter, with its P sources on VDDQ and its N sources on VSSQ.
 rawmul_sqbias makes each rail with a common-source pass device in a flipped-follower loop, and
 a slow loop moves each rail until a replica of 16 squarer fingers, gates on VA (the adders'
-idle level, from a copy of the adders), carries four times its set point. The set points come
-from NB, partly through devices on the core's well, so they rise where that well is forward;
-the N half then runs harder than the P half, whose rail is short of headroom at ss cold. Every
+idle level, from a copy of the adders), carries four times its set point. The set point puts
+the squarer where its expansion cancels the front end's compression of vY, which grows at cold
+and at low supply: it is a Widlar current, which rises with temperature, plus a tenth of a unit
+finger's current at VC, which falls with the supply, and a boost where the unit finger carries
+less than two NB units (slow, 1.71 V, cold). Part of it sits on the core's well, so the N half
+runs harder than the P half, whose rail is short of headroom at ss cold. Every
 n-well is on VDD except the core's, NWC, which rawmul_wellbias biases forward where a PMOS
 replica at VC carries less than a resistor-defined floor, about 0.32 V at ss cold and none at
 tt and ff hot. The trim DAC's unit follows a replica of the squarer's fingers on the same
@@ -88,7 +91,7 @@ C2), whose netlists are those of 5c0560b.
 The loops of the stability row are the two TIAs, the level-shift servo, the core's well loop
 (active at ss cold alone), the two squarer rails and their two set-point loops, and the trim
 DAC's replica and drive servos; the worst is the R-side TIA at tt. The squarer rails' own
-figures are in the datasheet (block sqbias). The issue's tighter budgets are not all met:
+figures are in the datasheet (block sqbias). The tighter budgets of the architecture's section 11 are not all met:
 dc_nonlinearity at most 2.0 % (missed at tt and ss_cold), thd at most 0.8 % (missed at
 ss_cold), snr at least 52 dB (51.65 dB) and range_ratio within 2.00 ± 3 % (2.069 at tt).
 Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
