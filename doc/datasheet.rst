@@ -125,16 +125,16 @@ specification sets on the extracted core were simulated with rawmul_core drawn a
    * - Run
      - Command
      - Circuit
-   * - X
-     - the whole ``signoff run signoff/rawmul.toml -j 4`` at commit 5c0560b
+   * - Y
+     - the whole ``signoff run signoff/rawmul.toml`` of ``.ci/run`` on a fresh clone of
+       commit a546de8
      - extracted core
-   * - C2
-     - the whole ``signoff run signoff/rawmul_core.toml`` at commit 971a9b6, whose netlists
-       are those of 5c0560b
+   * - C3
+     - the whole ``signoff run signoff/rawmul_core.toml`` of the same ``.ci/run``
      - extracted core alone
    * - Q
      - ``python3 benches/blocks/run.py --benches sqbias tt ss_cold ff_hot`` at commit
-       971a9b6
+       a546de8
      - schematic
 
 The table below gives the channel's figures at the three sign-off corners. A blank cell is a
@@ -152,137 +152,197 @@ corner that the specification does not set for that row.
      - Run
    * - Full scale FS
      - reported
-     - 167.4 mV
-     - 169.0 mV
-     - 89.8 mV
-     - X
+     - 129.3 mV
+     - 168.9 mV
+     - 103.2 mV
+     - Y
    * - K, least squares over the DC sweep
      - reported
-     - 26.12 /V
-     - 25.76 /V
-     - 14.12 /V
-     - X
+     - 20.13 /V
+     - 25.75 /V
+     - 16.24 /V
+     - Y
    * - Quadrant error
      - at most 10 %
-     - 0.50 %
+     - 0.66 %
      - 3.68 %
-     - 1.92 %
-     - X
+     - 1.69 %
+     - Y
    * - DC nonlinearity
      - at most 3 %
-     - 2.15 %
-     - 3.82 % (missed)
-     - 1.54 %
-     - X
+     - 1.20 %
+     - 3.75 % (missed)
+     - 1.75 %
+     - Y
    * - THD, 80 mV at 10 MHz on vY
      - at most 1 %
-     - 0.366 %
-     - 1.224 % (missed)
-     - 0.181 %
-     - X
+     - 0.287 %
+     - 1.251 % (missed)
+     - 0.168 %
+     - Y
    * - THD, stretch goal
      - at most 0.3 %
-     - 0.366 % (missed)
+     - 0.287 %
      -
      -
-     - X
+     - Y
    * - −3 dB bandwidth from vY
      - at least 100 MHz
-     - 464 MHz
+     - 449 MHz
      - 154 MHz
-     - 613 MHz
-     - X
+     - 625 MHz
+     - Y
    * - Bandwidth, stretch goal
      - at least 300 MHz
-     - 464 MHz
+     - 449 MHz
      -
      -
-     - X
+     - Y
    * - Range ratio, high over standard
      - 1.92 to 2.08
-     - 2.069
-     - 1.941
-     - 2.044
-     - X
+     - 2.071
+     - 1.930
+     - 2.024
+     - Y
    * - High-range quadrant error
      - at most 10 %
-     - 2.36 %
-     - 2.69 %
-     - 4.36 %
-     - X
+     - 1.90 %
+     - 2.33 %
+     - 3.26 %
+     - Y
    * - High-range output in vX alone
      - at most 2 % of its FS
-     - 0.89 %
-     - 0.25 %
-     - 1.67 %
-     - X
+     - 0.56 %
+     - 0.44 %
+     - 1.22 %
+     - Y
    * - Offset after trim, worst of 20 samples
      - at most 1 % of FS
-     - 0.80 %
+     - 0.94 %
      -
      -
-     - X
+     - Y
    * - Offset before trim, sigma of 20 samples
      - reported
-     - 4.23 % of FS
+     - 7.35 % of FS
      -
      -
-     - X
+     - Y
    * - Trim span, 20 samples
      - 80 to 126 % of FS
-     - 71.3 to 114.9 % (missed)
+     - 80.6 to 127.1 % (missed)
      -
      -
-     - X
+     - Y
    * - Trim span, nominal
      - 80 to 126 % of FS
-     - 87.0 %
+     - 97.1 %
      - 80.0 %
-     - 125.3 %
-     - X
+     - 119.4 %
+     - Y
    * - SNR, 1 kHz to 100 MHz, worst of four points
      - at least 50 dB
-     - 51.65 dB
+     - 51.29 dB
      -
      -
-     - X
+     - Y
    * - Output noise at (+80, +80) mV
      - reported
-     - 438 µV rms
+     - 352 µV rms
      -
      -
-     - X
+     - Y
    * - Supply power at full scale
      - at most 12 mW
-     - 10.60 mW
+     - 10.44 mW
      -
      -
-     - X
+     - Y
    * - Phase margin, worst loop
      - at least 60°
-     - 62.2°
+     - 61.9°
      - 70.9°
-     - 68.5°
-     - X
+     - 69.6°
+     - Y
    * - Start-up at codes 0 and 63
      - at most 1000 ns
-     - 674 ns
-     - 771 ns
-     - 661 ns
-     - X
+     - 652 ns
+     - 908 ns
+     - 565 ns
+     - Y
    * - Model K against the channel's K
      - at most 5 %
-     - 0.03 %
+     - 0.02 %
      - 1.77 %
-     - 0.46 %
-     - X
+     - 0.50 %
+     - Y
 
 The trimmed offset, the spread before trim, the noise and the power are set at tt alone. The
 DC nonlinearity and the THD at ss_cold and the trim span over the 20 samples miss their
-limits and are listed with their attempts (design notes 40 to 42). At ss cold the squarer's
-P rail is short of headroom (design note 38), and the THD there is set by the front end's and
-the TIA's distortion at 10 MHz (design note 40). The trim span's corner ratio fills the
-window, so the mismatch spread takes samples outside it (design note 41).
+limits and are listed with their attempts (design notes 40, 41 and 44). At ss cold the
+squarer's P rail is short of headroom (design note 38), and the THD there is set by the front
+end's and the TIA's distortion at 10 MHz (design note 40). The trim span's corner ratio fills
+the window, so the mismatch spread takes samples outside it (design note 41).
+
+The DC nonlinearity and the THD are also run at each crossing of the supply and temperature
+ranges, with the process corner's own resistors and capacitors (run Y). The table below gives
+them. The DC nonlinearity misses its limit with slow transistors at 1.71 V and −20 °C, at
+1.89 V and −20 °C and at 1.89 V and 105 °C, and with fast transistors at 1.71 V at both
+temperatures. The THD misses with slow transistors at 1.71 V and −20 °C, the ss_cold corner
+itself. Every other crossing meets both limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Crossing
+     - DC nonlinearity (at most 3 %)
+     - THD (at most 1 %)
+   * - tt, 1.80 V, 27 °C
+     - 1.20 %
+     - 0.287 %
+   * - tt, 1.80 V, −20 °C
+     - 2.52 %
+     - 0.556 %
+   * - tt, 1.71 V, 27 °C
+     - 2.27 %
+     - 0.531 %
+   * - tt, 1.71 V, −20 °C
+     - 2.03 %
+     - 0.797 %
+   * - tt, 1.71 V, 105 °C
+     - 1.91 %
+     - 0.348 %
+   * - tt, 1.89 V, −20 °C
+     - 2.08 %
+     - 0.376 %
+   * - tt, 1.89 V, 105 °C
+     - 2.23 %
+     - 0.252 %
+   * - ss, 1.71 V, −20 °C
+     - 3.75 % (missed)
+     - 1.251 % (missed)
+   * - ss, 1.71 V, 105 °C
+     - 2.12 %
+     - 0.251 %
+   * - ss, 1.89 V, −20 °C
+     - 3.12 % (missed)
+     - 0.457 %
+   * - ss, 1.89 V, 105 °C
+     - 4.43 % (missed)
+     - 0.519 %
+   * - ff, 1.71 V, −20 °C
+     - 3.26 % (missed)
+     - 0.660 %
+   * - ff, 1.71 V, 105 °C
+     - 3.33 % (missed)
+     - 0.690 %
+   * - ff, 1.89 V, −20 °C
+     - 1.92 %
+     - 0.304 %
+   * - ff, 1.89 V, 105 °C
+     - 1.75 %
+     - 0.168 %
 
 The squarer's rails are given below, from rawmul_sqbias driving the squarer with its four
 gates at the adder copy's level VA, its outputs at VC and VC, NB and the core's well from
@@ -297,29 +357,33 @@ their own blocks (run Q).
      - ss_cold
      - ff_hot
    * - VDDQ, VSSQ
-     - 1.649, 0.142 V
+     - 1.629, 0.159 V
      - 1.697, 0.066 V
-     - 1.541, 0.306 V
+     - 1.555, 0.294 V
    * - Squarer's idle current from VDDQ and into VSSQ
-     - 156.6, 156.2 µA
-     - 184.3, 240.7 µA
-     - 154.2, 181.4 µA
+     - 107.7, 107.3 µA
+     - 183.6, 242.9 µA
+     - 190.8, 223.0 µA
    * - VDDQ impedance at 1 kHz, 20 MHz, 300 MHz
-     - 0.21, 26.7, 75 Ω
-     - 0.58, 28.4, 33 Ω
-     - 0.49, 47.7, 88 Ω
+     - 0.26, 35.7, 91 Ω
+     - 0.58, 29.0, 34 Ω
+     - 0.39, 38.7, 78 Ω
    * - VSSQ impedance at 1 kHz, 20 MHz, 300 MHz
-     - 0.03, 13.8, 139 Ω
-     - 0.02, 13.9, 86 Ω
-     - 0.06, 13.0, 147 Ω
+     - 0.03, 26.1, 175 Ω
+     - 0.02, 13.8, 86 Ω
+     - 0.05, 9.1, 124 Ω
    * - Noise, 1 kHz to 100 MHz, VDDQ and VSSQ
-     - 150, 175 µV
-     - 91, 146 µV
-     - 172, 199 µV
+     - 128, 165 µV
+     - 187, 241 µV
+     - 130, 166 µV
    * - Settling after the supply ramp
-     - 0.38 µs
-     - 0.54 µs
-     - 0.36 µs
+     - 0.45 µs
+     - 0.72 µs
+     - 0.27 µs
+
+At ss cold the rails' noise exceeds the 200 µV that the rails were budgeted, because the
+boost of the set point there is 4.75 times a difference of two currents. The SNR row is set
+at tt alone, where the boost carries no current; the output noise at ss cold was not run.
 
 5. Typical characteristics
 ==========================
@@ -375,7 +439,7 @@ writes the GDS to build/gds/. The other blocks are not drawn.
    The drawn core, made by layout/plot_core.py from the GDS.
 
 The table below gives the core's physical checks, from ``signoff run
-signoff/rawmul_core.toml`` at commit 971a9b6 (run C2).
+signoff/rawmul_core.toml`` in the ``.ci/run`` of run Y (run C3).
 
 .. list-table::
    :header-rows: 1
@@ -392,8 +456,9 @@ signoff/rawmul_core.toml`` at commit 971a9b6 (run C2).
    * - Layout fault, one squarer NMOS finger fewer
      - caught by LVS
    * - core_nonlinearity, L and R held at VC, rails from rawmul_sqbias
-     - 0.66, 2.14 and 1.45 % at tt, ss_cold and ff_hot, against the project's 1.7 %
-       (missed at ss_cold)
+     - 3.14, 2.15 and 0.55 % at tt, ss_cold and ff_hot, against the project's 1.7 %
+       missed at tt and ss_cold; the squarer's set point is placed to cancel the front end's
+       compression, not the core's own error
 
 7. Behavioural model
 ====================
@@ -465,7 +530,7 @@ itself, with the extracted core, at the same input points, runs the model in Ica
 points, and prints k_error_pct, the difference of the two Ks from the four quadrant points at
 ±80 mV over the channel's. It runs the model's testbench with the fitted parameters too.
 
-The fitted parameters are given below (the model bench of run X, fitted from block
+The fitted parameters are given below (the model bench of run Y, fitted from block
 simulations on the schematic). The block gains are
 printed for reference. QX, QY and OFFSET are zero to within rounding, because the schematic
 blocks are symmetric.
@@ -479,37 +544,37 @@ blocks are symmetric.
      - ss_cold
      - ff_hot
    * - K (/V)
-     - 26.42
-     - 25.44
-     - 14.01
+     - 19.95
+     - 25.43
+     - 16.22
    * - CX (/V²)
-     - −0.35
-     - 3.98
-     - 0.54
+     - 1.56
+     - 3.99
+     - −0.17
    * - CY (/V²)
-     - −1.37
+     - 0.24
      - 1.72
-     - 0.06
+     - −0.50
    * - QX, QY (/V)
      - 0.000
      - 0.000
      - 0.000
    * - TRIM_ZERO (mV)
-     - −73.91
-     - −69.80
-     - −57.14
+     - −63.73
+     - −69.78
+     - −62.56
    * - TRIM_BIT0 (mV)
-     - 2.315
-     - 2.193
-     - 1.789
+     - 1.997
+     - 2.192
+     - 1.959
    * - RANGE_RATIO
-     - 2.082
-     - 1.929
-     - 2.042
+     - 2.067
+     - 1.918
+     - 2.027
    * - BW_HZ (MHz)
-     - 493.2
-     - 174.3
-     - 640.9
+     - 475.8
+     - 174.4
+     - 651.5
    * - gain to xn, X amplifier (xp is X, gain 1)
      - −0.926
      - −0.954
@@ -523,16 +588,16 @@ blocks are symmetric.
      - −0.453
      - −0.443
    * - squarer gain ksq (mA/V²)
-     - 10.38
+     - 8.01
      - 13.18
-     - 7.76
+     - 8.92
    * - transimpedance Rt (Ω), follower gain
-     - 1820, 0.938
+     - 1820, 0.939
      - 1393, 0.953
-     - 1643, 0.898
+     - 1643, 0.897
 
 The higher trim bits scale as the lowest does, within 0.5 %. The table below sets the model
-against the channel, both from the model bench of run X: the model's figures from the fitted
+against the channel, both from run Y: the model's figures from the fitted
 model in Icarus, the channel's from the channel with the extracted core.
 
 .. list-table::
@@ -544,32 +609,32 @@ model in Icarus, the channel's from the channel with the extracted core.
      - ss_cold
      - ff_hot
    * - K from the quadrants at ±80 mV (/V)
-     - 26.13, 26.12
-     - 26.37, 25.91
-     - 14.07, 14.13
+     - 20.18, 20.18
+     - 26.36, 25.90
+     - 16.15, 16.23
    * - k_error_pct, limit 5 %
-     - 0.03 %
+     - 0.02 %
      - 1.77 %
-     - 0.46 %
+     - 0.50 %
    * - K error at (40, 80) and (80, 40) mV
-     - 0.01, 0.06 %
+     - 0.00, 0.05 %
      - 1.75, 1.66 %
-     - 0.47, 0.45 %
+     - 0.49, 0.48 %
    * - Offset at code 32 and zero input
-     - −0.0105, −0.0106 mV
+     - −0.0083, −0.0083 mV
      - −0.0379, −0.0372 mV
-     - 0.0035, 0.0035 mV
-   * - Range ratio, as the range bench takes it
-     - 2.067, 2.069
-     - 1.943, 1.941
-     - 2.043, 2.044
-   * - −3 dB bandwidth
-     - 493, 464 MHz
+     - 0.0032, 0.0032 mV
+   * - Range ratio, model and range bench
+     - 2.070, 2.071
+     - 1.932, 1.930
+     - 2.022, 2.024
+   * - −3 dB bandwidth, model and ac bench
+     - 476, 449 MHz
      - 174, 154 MHz
-     - 641, 613 MHz
+     - 652, 625 MHz
 
 The model follows the channel's gain, offset and range ratio within 1.8 % at every corner. Its
-bandwidth, from block responses on the schematic, is 5 to 13 % above the channel's with the
+bandwidth, from block responses on the schematic, is 4 to 13 % above the channel's with the
 extracted core. Its form carries a cubic compression of each input alone, which at ss cold
 does not hold the expansion that the forward-biased core gives there, so its surface must not
 stand in for the dcsweep bench; the model's own DC nonlinearity was not taken for this
@@ -585,7 +650,7 @@ and the pole's time constant, and exits non-zero on any failure.
 A planted fault exchanges the nets v1p and v2p inside rawmul_core, in the schematic and the
 layout script alike. No block's gain changes, while the channel's K collapses (−0.85 /V at
 tt), so k_error_pct reads 2220 to 4750 % over the three corners and model_k fails (faults
-check of run A; run X's faults check catches it too).
+check of run A; run Y's faults check catches it too).
 
 8. What was not run
 ===================
@@ -594,8 +659,12 @@ The items below were not run or are not built, and are listed in the project's p
 with their figures.
 
 * The DC nonlinearity and the THD at ss_cold and the trim span over 20 samples miss their
-  limits after the recorded attempts, and the drawn core's own nonlinearity misses the
-  project's 1.7 % at ss_cold.
+  limits after the recorded attempts. The DC nonlinearity also misses at four other crossings
+  of the supply and temperature ranges (section 4). The drawn core's own nonlinearity misses
+  the project's 1.7 %, because the squarer's set point now cancels the front end's
+  compression rather than the core's own error.
+* The rails' noise at ss cold is above their 200 µV budget (run Q), and the channel's output
+  noise was run at tt alone.
 * Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
   core, a scratch configuration at commit 971a9b6, design note 42); the specification sets that row at the nominal corners, and
   an offset trim of the X path, which the cause asks for, is not built.
@@ -606,8 +675,8 @@ with their figures.
   N and P strength in the front end is measured only.
 * Mismatch was simulated at tt alone, as the specification sets it, and only the core is drawn
   and extracted; the other blocks, rawmul_sqbias among them, are simulated on the schematic.
-* The plots of section 5 and the model records (``make records``) were not made again for
-  this landing.
+* The plots of section 5, the model records (``make records``) and the block record
+  (``make blocks``, but for the sqbias bench of run Q) were not made again for this landing.
 * The step response comes from the schematic, not from the extracted core.
 * The model carries no noise, no supply or temperature dependence within a corner, no mismatch
   and no second pole.

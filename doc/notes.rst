@@ -304,7 +304,7 @@ and 2.038 against the channel's 2.057, 1.940 and 2.037 at tt, ss cold and ff hot
 corner).
 
 22. A front end whose gain follows the overdrive
-===============================================
+================================================
 
 At ss cold the unit finger sits below threshold at VC, and the core's error falls from 6.87 to
 1.63 % when its drive swing is cut to 0.6 (ideal drivers, L and R held). The front end was
@@ -1019,7 +1019,12 @@ The three-curve copy reads low where the error peaks on the inner curves of vX: 
 and at ff, 1.71 V and 105 °C the front end's own product carries a square term in vY of
 about 3.5 % of its own (same scratch runs), which no setting of the squarer's even law
 removes. The crossings still missed are listed with the rows dc_nonlinearity_ranges and
-thd_ranges in the pending list, with the figures of the whole run.
+thd_ranges in the pending list, with the figures of the whole run. The whole run of the
+final form (run Y of the datasheet, extracted core) gives 1.20, 3.75 and 1.75 % at tt,
+ss_cold and ff_hot, against 2.15, 3.82 and 1.54 % before, and THD of 0.287, 1.251 and
+0.168 %; every crossing is in the datasheet, section 4. The drawn core alone now gives 3.14,
+2.15 and 0.55 % (run C3), because the set point cancels the front end's compression rather
+than the core's own error.
 
 The squarer's expansion also raises the high range's gain at ±40 mV, where the core sees the
 full ±80 mV: the range ratio rose from 2.069 to 2.087 at tt (range, tt, whole run of attempt

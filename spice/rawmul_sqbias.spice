@@ -44,7 +44,7 @@ XLC1  WP   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58 
 XLC2  WP   WP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XLC3  WI   WP   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XLW1  WI   WI   VSS  VSS  sky130_fd_pr__nfet_01v8 w=10  l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58
-XLW2  PR   WI   WS   VSS  sky130_fd_pr__nfet_01v8 w=68  l=2    ad=19.72 as=19.72 pd=136.58 ps=136.58   $ 6.8 times XLW1, weak inversion at every corner
+XLW2  PR   WI   WS   VSS  sky130_fd_pr__nfet_01v8 w=68  l=2    ad=19.72 as=19.72 pd=136.58 ps=136.58   $ 6.8 times XLW1
 XLRW  WS   VSS  VSS  sky130_fd_pr__res_high_po_0p35 l=16.5
 
 * a tenth of the N half of one unit finger at VC
@@ -57,7 +57,7 @@ XLTS  PR   UN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58 
 
 * boost, 4.75 times the excess of two NB units over the unit finger
 * XLB1 leaves triode only where the finger falls below two NB units, so
-* XLBD carries nothing at every other corner.
+* XLBD is off elsewhere.
 XLB1  BD   UD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=1    ad=4.64  as=4.64  pd=32.58  ps=32.58
 XLB2  BD   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XLB3  BD   NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58

@@ -59,47 +59,57 @@ after `make gds`.
 ## 1. Results
 
 The table below gives the channel's figures at the three sign-off corners, in the standard
-range and at trim code 32 unless the row says otherwise. They come from a whole
-`signoff run signoff/rawmul.toml -j 4` at commit 5c0560b (run X), with rawmul_core drawn and
-extracted (capacitance only) and every other block, rawmul_sqbias included, on the schematic.
-The core's own row comes from `signoff run signoff/rawmul_core.toml` at commit 971a9b6 (run
-C2), whose netlists are those of 5c0560b.
+range and at trim code 32 unless the row says otherwise. They come from the whole
+`signoff run signoff/rawmul.toml` of `.ci/run` on a fresh clone of commit a546de8 (run Y),
+with rawmul_core drawn and extracted (capacitance only) and every other block, rawmul_sqbias
+included, on the schematic. The core's own row comes from `signoff run signoff/rawmul_core.toml`
+in the same `.ci/run` (run C3).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt, quadrant error | at most 10 % | 0.50 % | | | X | met |
-| function, quadrant error | at most 10 % | 0.50 % | 3.68 % | 1.92 % | X | met |
-| dc_nonlinearity | at most 3 % | 2.15 % | 3.82 % | 1.54 % | X | missed at ss_cold |
-| thd | at most 1 % | 0.366 % | 1.224 % | 0.181 % | X | missed at ss_cold |
-| bandwidth | at least 100 MHz | 464 MHz | 154 MHz | 613 MHz | X | met |
-| range_ratio | 1.92 to 2.08 | 2.069 | 1.941 | 2.044 | X | met |
-| offset_trimmed, worst of 20 samples | at most 1 % | 0.80 % | | | X | met |
-| offset_untrimmed, sigma of 20 samples | reported | 4.23 % | | | X | reported |
-| snr, worst of four points | at least 50 dB | 51.65 dB | | | X | met |
-| power | at most 12 mW | 10.60 mW | | | X | met |
-| stability, worst loop | at least 60 deg | 62.2 deg | 70.9 deg | 68.5 deg | X | met |
-| startup, codes 0 and 63 | at most 1000 ns | 674 ns | 771 ns | 661 ns | X | met |
-| model_k | at most 5 % | 0.03 % | 1.77 % | 0.46 % | X | met |
-| trim_span, project row, 20 samples | 80 to 126 % | 71.3 to 114.9 % | | | X | missed in 3 samples |
-| trim_span_corners, project row, nominal | 80 to 126 % | 87.0 % | 80.0 % | 125.3 % | X | met |
-| function_high, project row | at most 10 % | 2.36 % | 2.69 % | 4.36 % | X | met |
-| feedthrough_high, project row | at most 2 % | 0.89 % | 0.25 % | 1.67 % | X | met |
-| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 0.66 % | 2.14 % | 1.45 % | C2, extracted core alone | missed at ss_cold |
-| thd_stretch | at most 0.3 % | 0.366 % | | | X | missed (stretch) |
-| bandwidth_stretch | at least 300 MHz | 464 MHz | | | X | met (stretch) |
+| function_tt, quadrant error | at most 10 % | 0.66 % | | | Y | met |
+| function, quadrant error | at most 10 % | 0.66 % | 3.68 % | 1.69 % | Y | met |
+| dc_nonlinearity | at most 3 % | 1.20 % | 3.75 % | 1.75 % | Y | missed at ss_cold |
+| dc_nonlinearity_ranges, project row, 12 crossings | at most 3 % | 2.23 % | 4.43 % | 3.33 % | Y | missed at ss 1.71 V −20 °C, ss 1.89 V at both temperatures and ff 1.71 V at both |
+| dc_nonlinearity_typical_cold and _typical_low, project rows | at most 3 % | 2.52 %, 2.27 % | | | Y | met |
+| thd | at most 1 % | 0.287 % | 1.251 % | 0.168 % | Y | missed at ss_cold |
+| thd_ranges, project row, 12 crossings | at most 1 % | 0.797 % | 1.251 % | 0.690 % | Y | missed at ss 1.71 V −20 °C |
+| thd_typical_cold and _typical_low, project rows | at most 1 % | 0.556 %, 0.531 % | | | Y | met |
+| bandwidth | at least 100 MHz | 449 MHz | 154 MHz | 625 MHz | Y | met |
+| range_ratio, output change for vY from −40 to +40 mV at vX = +80 mV, high range over standard | 1.92 to 2.08 | 2.071 | 1.930 | 2.024 | Y | met |
+| offset_trimmed, worst of 20 samples | at most 1 % | 0.94 % | | | Y | met |
+| offset_untrimmed, sigma of 20 samples | reported | 7.35 % | | | Y | reported |
+| snr, worst of four points | at least 50 dB | 51.29 dB | | | Y | met |
+| power | at most 12 mW | 10.44 mW | | | Y | met |
+| stability, worst loop | at least 60 deg | 61.9 deg | 70.9 deg | 69.6 deg | Y | met |
+| startup, codes 0 and 63 | at most 1000 ns | 652 ns | 908 ns | 565 ns | Y | met |
+| model_k | at most 5 % | 0.02 % | 1.77 % | 0.50 % | Y | met |
+| trim_span, project row, 20 samples | 80 to 126 % | 80.6 to 127.1 % | | | Y | missed in 1 sample |
+| trim_span_corners, project row, nominal | 80 to 126 % | 97.1 % | 80.0 % | 119.4 % | Y | met |
+| function_high, project row | at most 10 % | 1.90 % | 2.33 % | 3.26 % | Y | met |
+| feedthrough_high, project row | at most 2 % | 0.56 % | 0.44 % | 1.22 % | Y | met |
+| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 3.14 % | 2.15 % | 0.55 % | C3, extracted core alone | missed at tt and ss_cold |
+| thd_stretch | at most 0.3 % | 0.287 % | | | Y | met (stretch) |
+| bandwidth_stretch | at least 300 MHz | 449 MHz | | | Y | met (stretch) |
+
+The project rows dc_nonlinearity_ranges and thd_ranges run each process corner at 1.71 and
+1.89 V and −20 and 105 °C; the table gives the worst crossing of each process corner, and the
+datasheet, section 4, gives every crossing. The typical rows are tt at 1.8 V and −20 °C and
+at 1.71 V and 27 °C.
 
 The loops of the stability row are the two TIAs, the level-shift servo, the core's well loop
 (active at ss cold alone), the two squarer rails and their two set-point loops, and the trim
 DAC's replica and drive servos; the worst is the R-side TIA at tt. The squarer rails' own
-figures are in the datasheet (block sqbias). The tighter budgets of the architecture's section 11 are not all met:
-dc_nonlinearity at most 2.0 % (missed at tt and ss_cold), thd at most 0.8 % (missed at
-ss_cold), snr at least 52 dB (51.65 dB) and range_ratio within 2.00 ± 3 % (2.069 at tt).
+figures are in the datasheet (block sqbias). The tighter budgets of the architecture's
+section 11 are not all met: dc_nonlinearity at most 2.0 % (missed at ss_cold), thd at most
+0.8 % (missed at ss_cold), snr at least 52 dB (51.29 dB) and range_ratio within 2.00 ± 3 %
+(2.071 at tt).
 Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
 core, a scratch configuration with samples at commit 971a9b6, design note 42); the specification sets that row at the nominal
 corners alone, and the cause is listed in signoff/pending.
 
 rawmul_core is clean in Magic's and the kit's KLayout DRC and matched by netgen LVS (80
-devices and 11 ports, run C2). The planted faults are caught: the layout fault (one squarer
+devices and 11 ports, run C3). The planted faults are caught: the layout fault (one squarer
 NMOS finger fewer) fails LVS, the squarer's outputs exchanged fail function_tt, the range
 control inverted fails range_ratio and v1p and v2p exchanged inside the core fail model_k.
 
