@@ -103,7 +103,7 @@ DAC's replica and drive servos; the worst is the R-side TIA at tt. The squarer r
 figures are in the datasheet (block sqbias). The tighter budgets of the architecture's
 section 11 are not all met: dc_nonlinearity at most 2.0 % (missed at ss_cold), thd at most
 0.8 % (missed at ss_cold), snr at least 52 dB (51.29 dB) and range_ratio within 2.00 ± 3 %
-(2.071 at tt).
+(2.071 at tt and 1.930 at ss_cold).
 Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
 core, a scratch configuration with samples at commit 971a9b6, design note 42); the specification sets that row at the nominal
 corners alone, and the cause is listed in signoff/pending.
