@@ -927,7 +927,8 @@ currents with ss at 1.71 V and −20 °C left out; its scratch copy named a node
 ngspice joined to the N set point's node tn (note 35's trap again), so the unit finger's
 share also went into the N set point, and its figures are those of that copy. Attempt 17 is
 the committed form with a boost of 3.1 times. The boost of 3.1 times left ss cold with less
-current than before, 4.60 % there against 3.82 % (dcsweep, ss_cold, whole run of attempt 17),
+current than before, 4.60 % there against 3.82 % (dcsweep, ss_cold, the .ci/run of commit c1666bb, stopped by
+hand after its benches had run, extracted core),
 and the present 4.75 times puts its operating point back on the earlier one.
 
 .. list-table::
@@ -1015,21 +1016,29 @@ and the present 4.75 times puts its operating point back on the earlier one.
      - not run
 
 The three-curve copy reads low where the error peaks on the inner curves of vX: at ss,
-1.89 V and −20 °C it gave 2.56 % against the whole bench's 3.12 %. At ss, 1.89 V and 105 °C
+1.89 V and −20 °C it gave 2.56 % against the whole bench's 3.12 % (dcsweep, run Y of the
+datasheet, extracted core). At ss, 1.89 V and 105 °C
 and at ff, 1.71 V and 105 °C the front end's own product carries a square term in vY of
 about 3.5 % of its own (same scratch runs), which no setting of the squarer's even law
 removes. The crossings still missed are listed with the rows dc_nonlinearity_ranges and
-thd_ranges in the pending list, with the figures of the whole run. The whole run of the
-final form (run Y of the datasheet, extracted core) gives 1.20, 3.75 and 1.75 % at tt,
-ss_cold and ff_hot, against 2.15, 3.82 and 1.54 % before, and THD of 0.287, 1.251 and
-0.168 %; every crossing is in the datasheet, section 4. The drawn core alone now gives 3.14,
-2.15 and 0.55 % (run C3), because the set point cancels the front end's compression rather
-than the core's own error.
+thd_ranges in the pending list. The figures of the final form at every crossing are those of
+run Y in the datasheet, section 4. The drawn core alone now misses the project's 1.7 % at tt
+as well (run C3), because the set point cancels the front end's compression rather than the
+core's own error.
 
 The squarer's expansion also raises the high range's gain at ±40 mV, where the core sees the
-full ±80 mV: the range ratio rose from 2.069 to 2.087 at tt (range, tt, whole run of attempt
-17). The high range's extra input is now three 0.9-width devices in series, 0.6 of a unit,
+full ±80 mV: the range ratio rose from 2.069 to 2.087 at tt (range, tt, the stopped .ci/run of c1666bb,
+extracted core). The high range's extra input is now three 0.9-width devices in series, 0.6 of a unit,
 which puts it at 2.0715, 1.9319 and 2.0237 at tt, ss_cold and ff_hot and lowers the high
 range's vX term at ff hot from 1.68 to 1.22 % (range and quadrants_high, scratch copies of
-the whole run's decks with the extracted core). It acts in the high range alone, so no figure
-of the standard range moves.
+the whole run's decks with the extracted core). It acts in the high range alone: the
+standard range's dcsweep and thd at tt agree to the fifth digit between the two runs.
+
+45. Parallel scratch runs and memory
+====================================
+
+Each ngspice run of the channel with the kit's models holds about 1.4 GB. Seventeen at once
+(scratch copies beside ``signoff sim`` runs with their mismatch samples) filled the machine's
+23 GB, and the kernel ended some of them part way, so their data files held one or two vX
+curves and measure.py refused them. Those runs were made again with at most twelve at once,
+and sample runs are started only where a row asks for them (``--samples 0`` otherwise).

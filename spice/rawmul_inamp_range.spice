@@ -34,8 +34,7 @@ XMPB2 PB  GP  VDD NW sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd
 * extra 0.6 unit for the high range only, three 0.9-width devices in
 * series on each side, so it trips with the fingers; it makes up for the
 * gain lost to the input's own gds, which stays when the switched half
-* is off. A two-thirds unit put the ratio at 2.087 at tt once the squarer
-* was set to expand against the front end's compression.
+* is off.
 XMNQ1 OUT GQN NQ1 VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
 XMNQ2 NQ1 GQN NQ2 VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
 XMNQ3 NQ2 GQN VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
