@@ -1042,3 +1042,57 @@ Each ngspice run of the channel with the kit's models holds about 1.4 GB. Sevent
 23 GB, and the kernel ended some of them part way, so their data files held one or two vX
 curves and measure.py refused them. Those runs were made again with at most twelve at once,
 and sample runs are started only where a row asks for them (``--samples 0`` otherwise).
+
+46. Range ratio over the supply and temperature ranges
+======================================================
+
+The range ratio was run at the crossings of 1.71 and 1.89 V with −20 and 105 °C for the
+first time, and with the 0.6-unit extra input of design note 44 it spanned 1.9296 (ss,
+1.71 V, −20 °C) to 2.0806 (tt, 1.89 V, −20 °C) (scratch, every crossing, whole channel with
+the schematic core): outside 1.92 to 2.08 at the top and 0.5 % inside it at the bottom.
+
+Cause. Split by stage (scratch, the Y amplifier with its phase inverter, VC from its own
+generator), the ratio has three parts. The small-signal doubling falls as gds/gm rises, from
+2.078 at ss cold to 2.020 at ff hot. The extra input, three short devices in series, has a
+longer channel than the fingers, and its share of the gain falls as the overdrive falls, so
+it works against the fingers' own trend. The largest part is the high range's cubic term: the
+fixed half of the load swings twice as far as the input, so where the fingers run near
+threshold the high range compresses, by 9.2 % at 40 mV at ss, 1.71 V, −20 °C and 6.1 % at tt,
+1.71 V, −20 °C, against 0.16 % at tt, 1.8 V, 27 °C (end-point slope over the slope at
+zero). In the standard range the load is a copy of the input and the term cancels (0.5 % at
+most). The squarer adds up to 2.1 % at ss cold (channel over front end, same scratch runs).
+
+No split of matched fingers cancels that cubic term. A load device driven from OUT carries
+four times the input's cubic share for twice its linear share, and every device here is
+driven from IN or from OUT. Only a load that sees half of the output swing through a divider
+would, and that draws signal current from Y, whose pin is a gate.
+
+Attempts (scratch, the Y amplifier alone at the thirteen crossings, with the squarer's share
+from the whole channel runs):
+
+1. The extra input of other geometries. Two unit-length devices in series (1.2/0.15 N) gave
+   the same spread as the landed three (±3.78 % about the centre). A single short device
+   follows the overdrive better (±2.85 %), but it trips off VC, so the high range's output
+   sat 2 to 9 mV off (the single 11/16-unit device of design note 24 did the same). Left out.
+2. Three devices in series in every finger, to cut gds/gm: ±4.30 %, worse, and the cubic
+   term unchanged. Left out.
+3. A low-threshold extra input (nfet_01v8_lvt and pfet_01v8_lvt), whose share rises where the
+   fingers near threshold: its own trip point moved the high range's output 12 to 102 mV off
+   VC and varied with the corner. Left out.
+4. Landed: no extra input. The load is split 3.8 : 4.2 units instead of 4 : 4, so the fixed
+   half sets the high range's ideal gain at 8/3.8 = 2.11, and the gds it makes up for is that
+   of fingers of the same geometry (5 % narrower and wider than the input's). Without the
+   extra input the spread is ±3.04 % (the 4 : 4 load alone, centred at 1.90), and the
+   uneven split adds 0.4 points. The fixed half's P fingers are about 1 % narrower than four times
+   its N, and the switched half's as much wider, so the standard range's load keeps the
+   input's ratio and the high range trips within 0.7 mV of VC at every crossing (scratch).
+   The high range still compresses by 9.3 % at ss cold.
+
+The front end's standard-range transfer over ±40 mV is unchanged within 7.3 µV and its gain
+within 0.002 % at every crossing (scratch, the two amplifiers side by side). The range ratio
+is now 1.9316 to 2.0682 over the crossings: 1.9316 at ss, 1.71 V, −20 °C and 2.0682 at tt,
+1.89 V, −20 °C, with 2.0555, 1.9316 and 1.9942 at tt, ss_cold and ff_hot (range, each corner
+and crossing, ``signoff sim`` with the extracted core at the commit of this note). The high
+range's quadrant error fell to 0.39, 2.08 and 1.69 % and its vX term to 0.32, 0.41 and
+0.13 % (quadrants_high, each corner, same). The margin is 0.6 % of the ratio at each end;
+the high range's cubic term at low overdrive sets both ends and is not mended here.
