@@ -35,7 +35,9 @@ L and R. Two inverter transimpedance amplifiers hold L and R near VC and turn th
 into voltages, which two PMOS followers buffer onto the outputs. A 6-bit current-steering DAC,
 whose unit follows a replica of the squarer's fingers, trims the output offset, with code 32
 as its zero. The RANGE pin doubles the gain of the Y amplifier for a ±40 mV high-sensitivity
-range.
+range: the amplifier's diode load is split 3.8 : 4.2 units of fingers within 5 % of the unit,
+and RANGE high switches off the 4.2-unit part, so the fixed part's ideal gain of 2.11 makes up
+for the input's own gds.
 
 The squarer's idle point sets its fourth-order term, so its P sources sit on VDDQ and its N
 sources on VSSQ, which rawmul_sqbias makes. Each rail is a common-source pass device in a
@@ -136,6 +138,11 @@ specification sets on the extracted core were simulated with rawmul_core drawn a
      - ``python3 benches/blocks/run.py --benches sqbias tt ss_cold ff_hot`` at commit
        a546de8
      - schematic
+   * - R
+     - ``signoff sim signoff/rawmul.toml`` with the benches range, quadrants_high, model, ac,
+       thd and dcsweep, at every corner and crossing that their rows name, at commit 5d3f2a2,
+       after the Y amplifier's load was split 3.8 : 4.2 (design note 46)
+     - extracted core
 
 The table below gives the channel's figures at the three sign-off corners. A blank cell is a
 corner that the specification does not set for that row.
@@ -161,7 +168,7 @@ corner that the specification does not set for that row.
      - 20.13 /V
      - 25.75 /V
      - 16.24 /V
-     - Y
+     - R
    * - Quadrant error
      - at most 10 %
      - 0.66 %
@@ -173,49 +180,49 @@ corner that the specification does not set for that row.
      - 1.20 %
      - 3.75 % (missed)
      - 1.75 %
-     - Y
+     - R
    * - THD, 80 mV at 10 MHz on vY
      - at most 1 %
-     - 0.287 %
-     - 1.251 % (missed)
+     - 0.291 %
+     - 1.272 % (missed)
      - 0.168 %
-     - Y
+     - R
    * - THD, stretch goal
      - at most 0.3 %
-     - 0.287 %
+     - 0.291 %
      -
      -
-     - Y
+     - R
    * - −3 dB bandwidth from vY
      - at least 100 MHz
-     - 449 MHz
-     - 154 MHz
-     - 625 MHz
-     - Y
+     - 458 MHz
+     - 157 MHz
+     - 632 MHz
+     - R
    * - Bandwidth, stretch goal
      - at least 300 MHz
-     - 449 MHz
+     - 458 MHz
      -
      -
-     - Y
+     - R
    * - Range ratio, high over standard
      - 1.92 to 2.08
-     - 2.071
-     - 1.930
-     - 2.024
-     - Y
+     - 2.056
+     - 1.932
+     - 1.994
+     - R
    * - High-range quadrant error
      - at most 10 %
-     - 1.90 %
-     - 2.33 %
-     - 3.26 %
-     - Y
+     - 0.39 %
+     - 2.08 %
+     - 1.69 %
+     - R
    * - High-range output in vX alone
      - at most 2 % of its FS
-     - 0.56 %
-     - 0.44 %
-     - 1.22 %
-     - Y
+     - 0.32 %
+     - 0.41 %
+     - 0.13 %
+     - R
    * - Offset after trim, worst of 20 samples
      - at most 1 % of FS
      - 0.94 %
@@ -284,65 +291,86 @@ squarer's P rail is short of headroom (design note 38), and the THD there is set
 end's and the TIA's distortion at 10 MHz (design note 40). The trim span's corner ratio fills
 the window, so the mismatch spread takes samples outside it (design note 41).
 
-The DC nonlinearity and the THD are also run at each crossing of the supply and temperature
-ranges, with the process corner's own resistors and capacitors (run Y). The table below gives
-them. The DC nonlinearity misses its limit with slow transistors at 1.71 V and −20 °C, at
-1.89 V and −20 °C and at 1.89 V and 105 °C, and with fast transistors at 1.71 V at both
+The DC nonlinearity, the THD and the range ratio are also run at each crossing of the supply
+and temperature ranges, with the process corner's own resistors and capacitors (run R). The
+table below gives them; the typical rows at 1.8 V and −20 °C and at 1.71 V and 27 °C carry no
+range ratio. The DC nonlinearity misses its limit with slow transistors at 1.71 V and −20 °C,
+at 1.89 V and −20 °C and at 1.89 V and 105 °C, and with fast transistors at 1.71 V at both
 temperatures. The THD misses with slow transistors at 1.71 V and −20 °C, the ss_cold corner
-itself. Every other crossing meets both limits.
+itself. Every other crossing meets both limits. The range ratio spans 1.9316 (ss, 1.71 V,
+−20 °C) to 2.0682 (tt, 1.89 V, −20 °C), 0.6 % of the ratio inside its limits at each end; the
+high range compresses near threshold, which sets the low end (design note 46). Beside run Y,
+the Y amplifier's new load changed no DC nonlinearity by more than 0.006 points, and the THD
+by at most 0.021 points (ss_cold).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20
+   :widths: 28 20 18 18
 
    * - Crossing
      - DC nonlinearity (at most 3 %)
      - THD (at most 1 %)
+     - Range ratio (1.92 to 2.08)
    * - tt, 1.80 V, 27 °C
      - 1.20 %
-     - 0.287 %
+     - 0.291 %
+     - 2.0555
    * - tt, 1.80 V, −20 °C
      - 2.52 %
-     - 0.556 %
+     - 0.557 %
+     - not run
    * - tt, 1.71 V, 27 °C
      - 2.27 %
-     - 0.531 %
+     - 0.538 %
+     - not run
    * - tt, 1.71 V, −20 °C
      - 2.03 %
-     - 0.797 %
+     - 0.804 %
+     - 1.9665
    * - tt, 1.71 V, 105 °C
      - 1.91 %
-     - 0.348 %
+     - 0.347 %
+     - 2.0369
    * - tt, 1.89 V, −20 °C
      - 2.08 %
-     - 0.376 %
+     - 0.377 %
+     - 2.0682
    * - tt, 1.89 V, 105 °C
      - 2.23 %
-     - 0.252 %
+     - 0.251 %
+     - 2.0250
    * - ss, 1.71 V, −20 °C
      - 3.75 % (missed)
-     - 1.251 % (missed)
+     - 1.272 % (missed)
+     - 1.9316
    * - ss, 1.71 V, 105 °C
      - 2.12 %
-     - 0.251 %
+     - 0.250 %
+     - 2.0577
    * - ss, 1.89 V, −20 °C
      - 3.12 % (missed)
-     - 0.457 %
+     - 0.458 %
+     - 2.0645
    * - ss, 1.89 V, 105 °C
      - 4.43 % (missed)
-     - 0.519 %
+     - 0.518 %
+     - 2.0517
    * - ff, 1.71 V, −20 °C
      - 3.26 % (missed)
-     - 0.660 %
+     - 0.661 %
+     - 2.0143
    * - ff, 1.71 V, 105 °C
      - 3.33 % (missed)
      - 0.690 %
+     - 2.0085
    * - ff, 1.89 V, −20 °C
      - 1.92 %
      - 0.304 %
+     - 2.0556
    * - ff, 1.89 V, 105 °C
      - 1.75 %
      - 0.168 %
+     - 1.9942
 
 The squarer's rails are given below, from rawmul_sqbias driving the squarer with its four
 gates at the adder copy's level VA, its outputs at VC and VC, NB and the core's well from
@@ -531,8 +559,9 @@ points, and prints k_error_pct, the difference of the two Ks from the four quadr
 ±80 mV over the channel's. It runs the model's testbench with the fitted parameters too.
 
 The fitted parameters are given below (the model bench of run Y, fitted from block
-simulations on the schematic). The block gains are
-printed for reference. QX, QY and OFFSET are zero to within rounding, because the schematic
+simulations on the schematic; RANGE_RATIO and BW_HZ from the model bench of run R, after the
+Y amplifier's load was split again, which changed no other parameter at the precision
+shown). The block gains are printed for reference. QX, QY and OFFSET are zero to within rounding, because the schematic
 blocks are symmetric.
 
 .. list-table::
@@ -567,14 +596,14 @@ blocks are symmetric.
      - 1.997
      - 2.192
      - 1.959
-   * - RANGE_RATIO
-     - 2.067
-     - 1.918
-     - 2.027
-   * - BW_HZ (MHz)
-     - 475.8
-     - 174.4
-     - 651.5
+   * - RANGE_RATIO (run R)
+     - 2.051
+     - 1.920
+     - 1.998
+   * - BW_HZ (MHz, run R)
+     - 485.6
+     - 178.2
+     - 658.6
    * - gain to xn, X amplifier (xp is X, gain 1)
      - −0.926
      - −0.954
@@ -597,8 +626,8 @@ blocks are symmetric.
      - 1643, 0.897
 
 The higher trim bits scale as the lowest does, within 0.5 %. The table below sets the model
-against the channel, both from run Y: the model's figures from the fitted
-model in Icarus, the channel's from the channel with the extracted core.
+against the channel, both from run Y but where a row names run R: the model's figures from
+the fitted model in Icarus, the channel's from the channel with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -624,14 +653,14 @@ model in Icarus, the channel's from the channel with the extracted core.
      - −0.0083, −0.0083 mV
      - −0.0379, −0.0372 mV
      - 0.0032, 0.0032 mV
-   * - Range ratio, model and range bench
-     - 2.070, 2.071
-     - 1.932, 1.930
-     - 2.022, 2.024
-   * - −3 dB bandwidth, model and ac bench
-     - 476, 449 MHz
-     - 174, 154 MHz
-     - 652, 625 MHz
+   * - Range ratio, model and range bench (run R)
+     - 2.054, 2.056
+     - 1.934, 1.932
+     - 1.993, 1.994
+   * - −3 dB bandwidth, model and ac bench (run R)
+     - 486, 458 MHz
+     - 178, 157 MHz
+     - 659, 632 MHz
 
 The model follows the channel's gain, offset and range ratio within 1.8 % at every corner. Its
 bandwidth, from block responses on the schematic, is 4 to 13 % above the channel's with the
@@ -678,5 +707,8 @@ with their figures.
 * The plots of section 5, the model records (``make records``) and the block record
   (``make blocks``, but for the sqbias bench of run Q) were not made again for this landing.
 * The step response comes from the schematic, not from the extracted core.
+* Run R ran again only the benches that the Y amplifier's high range or its output load can
+  move (range, quadrants_high, model, ac, thd and dcsweep); the rows of the trim, noise,
+  power, loop, startup and quadrants benches are from run Y, before the load was split again.
 * The model carries no noise, no supply or temperature dependence within a corner, no mismatch
   and no second pole.

@@ -12,7 +12,7 @@ review of the revision after the first channel, worked by reading and arithmetic
 first set. Cases 25 to 30 came from a review of the landed design after the model, which
 read the netlists and benches and re-ran the channel's decks. Cases 31 to 35 came from the
 review of the revision for linearity at typical (architecture, section 11), worked by reading
-and arithmetic. Case 36 came from runs of the channel at the crossings of the supply and
+and arithmetic. Cases 36 and 37 came from runs of the channel at the crossings of the supply and
 temperature ranges. The failing cases of rows 1 to 17
 were worked out by hand from the plan's figures, before any simulation. Figures in the fix
 column are from the schematic, and name their run as the design notes do: (BENCH, CORNER)
@@ -317,3 +317,8 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - high
      - set point of a Widlar current, a unit-finger share and a slow-cold boost (design note 44)
      - the rows at every crossing
+   * - 37
+     - Range ratio 2.0806 at tt, 1.89 V, −20 °C: the extra input's share fell with overdrive; the high range compresses near threshold
+     - blocks range_ratio
+     - no extra input; load split 3.8 : 4.2 (design note 46); compression stays
+     - range_ratio_ranges

@@ -401,11 +401,12 @@ input's gate switched between IN and VC, gives a range ratio of exactly two on s
 signals, but its high range compresses at ss cold, where the input takes 40 mV and the load
 80 mV: the channel's ratio was 1.981 at tt and 1.862 at ss cold, and a half-unit stack on the
 second input moved it to 2.050, 1.910 and 2.082 (range, each corner), outside 1.92 to 2.08
-at both ends. The amplifier now keeps the switched load half, and the extra input is a
-two-thirds unit of three unit-width devices in series on each side. The range ratio is
+at both ends. The amplifier then kept the switched load half, with an extra input of a
+two-thirds unit of three unit-width devices in series on each side (design note 46 later
+removed the extra input). The range ratio was
 2.050, 1.931 and 2.036 and the vX term 0.76, 1.01 and 1.63 % (range and quadrants_high,
 each corner, schematic core). The X amplifier has no range switch and is a plain eight-finger
-copy stage. The stack still trips 0.7 mV below the fingers at tt and 1.3 mV at ff hot
+copy stage. The stack tripped 0.7 mV below the fingers at tt and 1.3 mV at ff hot
 (scratch, amplifier alone).
 
 25. Forward bias of the core's well
@@ -1027,12 +1028,13 @@ as well (run C3), because the set point cancels the front end's compression rath
 core's own error.
 
 The squarer's expansion also raises the high range's gain at ±40 mV, where the core sees the
-full ±80 mV: the range ratio rose from 2.069 to 2.087 at tt (range, tt, the stopped .ci/run of c1666bb,
-extracted core). The high range's extra input is now three 0.9-width devices in series, 0.6 of a unit,
-which puts it at 2.0715, 1.9319 and 2.0237 at tt, ss_cold and ff_hot and lowers the high
-range's vX term at ff hot from 1.68 to 1.22 % (range and quadrants_high, scratch copies of
-the whole run's decks with the extracted core). It acts in the high range alone: the
-standard range's dcsweep and thd at tt agree to the fifth digit between the two runs.
+full ±80 mV: the range ratio rose from 2.069 to 2.087 at tt (range, tt, the stopped .ci/run
+of c1666bb, extracted core). The high range's extra input was then cut to three 0.9-width
+devices in series, 0.6 of a unit (removed in design note 46), which put the ratio at 2.0715,
+1.9319 and 2.0237 at tt, ss_cold and ff_hot and lowered the high range's vX term at ff hot
+from 1.68 to 1.22 % (range and quadrants_high, scratch copies of the whole run's decks with
+the extracted core). It acted in the high range alone: the standard range's dcsweep and thd
+at tt agreed to the fifth digit between the two runs.
 
 45. Parallel scratch runs and memory
 ====================================
