@@ -11,8 +11,9 @@ ground VC, and puts out K·vX·vY as the pseudo-differential voltage OUTP − OU
 quarter-square multiplier built only from CMOS inverters, after the inverter multipliers of
 Machowski, Kuta, Jasielski and Kołodziejski (Fast Low Voltage Analog Four-Quadrant Multipliers
 Based on CMOS Inverters, section III.B). Every stage is an inverter of one unit finger (2/0.15
-NMOS and 8/0.15 PMOS, each a series pair), so every stage is biased at the trip point VC of a
-replica inverter and needs no bias current of its own.
+NMOS and 8/0.15 PMOS, each a series pair; the Y amplifier's two load halves within 5 % of that
+width), so every stage is biased at the trip point VC of a replica inverter and needs no bias
+current of its own.
 
 ::
 
@@ -127,22 +128,24 @@ specification sets on the extracted core were simulated with rawmul_core drawn a
    * - Run
      - Command
      - Circuit
+   * - Z
+     - the whole ``signoff run signoff/rawmul.toml`` of ``.ci/run`` on a fresh clone of
+       commit d935828
+     - extracted core
+   * - C4
+     - the whole ``signoff run signoff/rawmul_core.toml`` of the same ``.ci/run``
+     - extracted core alone
    * - Y
      - the whole ``signoff run signoff/rawmul.toml`` of ``.ci/run`` on a fresh clone of
-       commit a546de8
+       commit a546de8, before the Y amplifier's load was split 3.8 : 4.2 (design note 46)
      - extracted core
    * - C3
-     - the whole ``signoff run signoff/rawmul_core.toml`` of the same ``.ci/run``
+     - the whole ``signoff run signoff/rawmul_core.toml`` of the ``.ci/run`` of run Y
      - extracted core alone
    * - Q
      - ``python3 benches/blocks/run.py --benches sqbias tt ss_cold ff_hot`` at commit
        a546de8
      - schematic
-   * - R
-     - ``signoff sim signoff/rawmul.toml`` with the benches range, quadrants_high, model, ac,
-       thd and dcsweep, at every corner and crossing that their rows name, at commit 5d3f2a2,
-       after the Y amplifier's load was split 3.8 : 4.2 (design note 46)
-     - extracted core
 
 The table below gives the channel's figures at the three sign-off corners. A blank cell is a
 corner that the specification does not set for that row.
@@ -162,137 +165,139 @@ corner that the specification does not set for that row.
      - 129.3 mV
      - 168.9 mV
      - 103.2 mV
-     - Y
+     - Z
    * - K, least squares over the DC sweep
      - reported
      - 20.13 /V
      - 25.75 /V
      - 16.24 /V
-     - R
+     - Z
    * - Quadrant error
      - at most 10 %
      - 0.66 %
-     - 3.68 %
+     - 3.67 %
      - 1.69 %
-     - Y
+     - Z
    * - DC nonlinearity
      - at most 3 %
      - 1.20 %
      - 3.75 % (missed)
      - 1.75 %
-     - R
+     - Z
    * - THD, 80 mV at 10 MHz on vY
      - at most 1 %
      - 0.291 %
      - 1.272 % (missed)
      - 0.168 %
-     - R
+     - Z
    * - THD, stretch goal
      - at most 0.3 %
      - 0.291 %
      -
      -
-     - R
+     - Z
    * - −3 dB bandwidth from vY
      - at least 100 MHz
      - 458 MHz
      - 157 MHz
      - 632 MHz
-     - R
+     - Z
    * - Bandwidth, stretch goal
      - at least 300 MHz
      - 458 MHz
      -
      -
-     - R
+     - Z
    * - Range ratio, high over standard
      - 1.92 to 2.08
      - 2.056
      - 1.932
      - 1.994
-     - R
+     - Z
    * - High-range quadrant error
      - at most 10 %
      - 0.39 %
      - 2.08 %
      - 1.69 %
-     - R
+     - Z
    * - High-range output in vX alone
      - at most 2 % of its FS
      - 0.32 %
      - 0.41 %
      - 0.13 %
-     - R
+     - Z
    * - Offset after trim, worst of 20 samples
      - at most 1 % of FS
-     - 0.94 %
+     - 0.75 %
      -
      -
-     - Y
+     - Z
    * - Offset before trim, sigma of 20 samples
      - reported
-     - 7.35 % of FS
+     - 5.16 % of FS
      -
      -
-     - Y
+     - Z
    * - Trim span, 20 samples
      - 80 to 126 % of FS
-     - 80.6 to 127.1 % (missed)
+     - 77.1 to 118.2 % (missed)
      -
      -
-     - Y
+     - Z
    * - Trim span, nominal
      - 80 to 126 % of FS
      - 97.1 %
      - 80.0 %
      - 119.4 %
-     - Y
+     - Z
    * - SNR, 1 kHz to 100 MHz, worst of four points
      - at least 50 dB
      - 51.29 dB
      -
      -
-     - Y
+     - Z
    * - Output noise at (+80, +80) mV
      - reported
      - 352 µV rms
      -
      -
-     - Y
+     - Z
    * - Supply power at full scale
      - at most 12 mW
      - 10.44 mW
      -
      -
-     - Y
+     - Z
    * - Phase margin, worst loop
      - at least 60°
      - 61.9°
      - 70.9°
      - 69.6°
-     - Y
+     - Z
    * - Start-up at codes 0 and 63
      - at most 1000 ns
      - 652 ns
      - 908 ns
      - 565 ns
-     - Y
+     - Z
    * - Model K against the channel's K
      - at most 5 %
      - 0.02 %
      - 1.77 %
      - 0.50 %
-     - Y
+     - Z
 
 The trimmed offset, the spread before trim, the noise and the power are set at tt alone. The
-DC nonlinearity and the THD at ss_cold and the trim span over the 20 samples miss their
-limits and are listed with their attempts (design notes 40, 41 and 44). At ss cold the
+20 mismatch samples of run Z are other draws than those of run Y, because the kit draws each
+device's mismatch in the netlist's order and the Y amplifier has 12 devices fewer. The DC
+nonlinearity and the THD at ss_cold and the trim span over the 20 samples miss their limits
+and are listed with their attempts (design notes 40, 41, 44 and 46). At ss cold the
 squarer's P rail is short of headroom (design note 38), and the THD there is set by the front
 end's and the TIA's distortion at 10 MHz (design note 40). The trim span's corner ratio fills
 the window, so the mismatch spread takes samples outside it (design note 41).
 
 The DC nonlinearity, the THD and the range ratio are also run at each crossing of the supply
-and temperature ranges, with the process corner's own resistors and capacitors (run R). The
+and temperature ranges, with the process corner's own resistors and capacitors (run Z). The
 table below gives them; the typical rows at 1.8 V and −20 °C and at 1.71 V and 27 °C carry no
 range ratio. The DC nonlinearity misses its limit with slow transistors at 1.71 V and −20 °C,
 at 1.89 V and −20 °C and at 1.89 V and 105 °C, and with fast transistors at 1.71 V at both
@@ -467,7 +472,7 @@ writes the GDS to build/gds/. The other blocks are not drawn.
    The drawn core, made by layout/plot_core.py from the GDS.
 
 The table below gives the core's physical checks, from ``signoff run
-signoff/rawmul_core.toml`` in the ``.ci/run`` of run Y (run C3).
+signoff/rawmul_core.toml`` in the ``.ci/run`` of run Z (run C4).
 
 .. list-table::
    :header-rows: 1
@@ -558,11 +563,9 @@ itself, with the extracted core, at the same input points, runs the model in Ica
 points, and prints k_error_pct, the difference of the two Ks from the four quadrant points at
 ±80 mV over the channel's. It runs the model's testbench with the fitted parameters too.
 
-The fitted parameters are given below (the model bench of run Y, fitted from block
-simulations on the schematic; RANGE_RATIO and BW_HZ from the model bench of run R, after the
-Y amplifier's load was split again, which changed no other parameter at the precision
-shown). The block gains are printed for reference. QX, QY and OFFSET are zero to within rounding, because the schematic
-blocks are symmetric.
+The fitted parameters are given below (the model bench of run Z, fitted from block
+simulations on the schematic). The block gains are printed for reference. QX, QY and OFFSET
+are zero to within rounding, because the schematic blocks are symmetric.
 
 .. list-table::
    :header-rows: 1
@@ -596,11 +599,11 @@ blocks are symmetric.
      - 1.997
      - 2.192
      - 1.959
-   * - RANGE_RATIO (run R)
+   * - RANGE_RATIO
      - 2.051
      - 1.920
      - 1.998
-   * - BW_HZ (MHz, run R)
+   * - BW_HZ (MHz)
      - 485.6
      - 178.2
      - 658.6
@@ -626,8 +629,8 @@ blocks are symmetric.
      - 1643, 0.897
 
 The higher trim bits scale as the lowest does, within 0.5 %. The table below sets the model
-against the channel, both from run Y but where a row names run R: the model's figures from
-the fitted model in Icarus, the channel's from the channel with the extracted core.
+against the channel, both from run Z: the model's figures from the fitted model in Icarus,
+the channel's from the channel with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -653,11 +656,11 @@ the fitted model in Icarus, the channel's from the channel with the extracted co
      - −0.0083, −0.0083 mV
      - −0.0379, −0.0372 mV
      - 0.0032, 0.0032 mV
-   * - Range ratio, model and range bench (run R)
+   * - Range ratio, model and range bench
      - 2.054, 2.056
      - 1.934, 1.932
      - 1.993, 1.994
-   * - −3 dB bandwidth, model and ac bench (run R)
+   * - −3 dB bandwidth, model and ac bench
      - 486, 458 MHz
      - 178, 157 MHz
      - 659, 632 MHz
@@ -679,7 +682,7 @@ and the pole's time constant, and exits non-zero on any failure.
 A planted fault exchanges the nets v1p and v2p inside rawmul_core, in the schematic and the
 layout script alike. No block's gain changes, while the channel's K collapses (−0.85 /V at
 tt), so k_error_pct reads 2220 to 4750 % over the three corners and model_k fails (faults
-check of run A; run Y's faults check catches it too).
+check of run A; run Z's faults check catches it too).
 
 8. What was not run
 ===================
@@ -707,8 +710,5 @@ with their figures.
 * The plots of section 5, the model records (``make records``) and the block record
   (``make blocks``, but for the sqbias bench of run Q) were not made again for this landing.
 * The step response comes from the schematic, not from the extracted core.
-* Run R ran again only the benches that the Y amplifier's high range or its output load can
-  move (range, quadrants_high, model, ac, thd and dcsweep); the rows of the trim, noise,
-  power, loop, startup and quadrants benches are from run Y, before the load was split again.
 * The model carries no noise, no supply or temperature dependence within a corner, no mismatch
   and no second pole.

@@ -1098,3 +1098,12 @@ and crossing, ``signoff sim`` with the extracted core at the commit of this note
 range's quadrant error fell to 0.39, 2.08 and 1.69 % and its vX term to 0.32, 0.41 and
 0.13 % (quadrants_high, each corner, same). The margin is 0.6 % of the ratio at each end;
 the high range's cubic term at low overdrive sets both ends and is not mended here.
+
+The mismatch samples changed with the netlist: the kit draws each device's mismatch in the
+netlist's order, so with 12 devices fewer in the Y amplifier every later device draws other
+values under the same seeds. The whole run after the change (run Z of the datasheet) gives a
+trim span of 77.1 to 118.2 % over its 20 samples, one below 80 %, against 80.6 to 127.1 %,
+one above 126 %, in run Y; the trimmed offset's worst sample is 0.75 % and the untrimmed
+sigma 5.16 % of full scale. The samples' mean span is 99.6 % with a sigma of 11.0 %, against
+99.8 and 14.5 % in run Y, and the nominal trim spans agree with run Y within 0.01 points:
+the change reaches the trim span through its draws, not through the trim path.

@@ -23,7 +23,8 @@ pfet_01v8, res_high_po and cap_mim_m3_1 only.
 ```
 
 Every inverter is built of the same finger (2/0.15 N and 8/0.15 P, each a series pair, at
-least four fingers a device), so each stage is biased at the replica's trip point VC. The
+least four fingers a device), so each stage is biased at the replica's trip point VC; the
+two halves of the Y amplifier's load are fingers within 5 % of that width. The
 squarer's NMOS are stacks of four 4/0.15 devices, the unit's β at four times its gate area,
 to cut their flicker noise. X's positive phase is X itself, and its negative phase comes from
 an inverting amplifier at unity gain with a load that is a copy of its input. Y passes its
@@ -61,42 +62,38 @@ after `make gds`.
 
 The table below gives the channel's figures at the three sign-off corners, in the standard
 range and at trim code 32 unless the row says otherwise. They come from the whole
-`signoff run signoff/rawmul.toml` of `.ci/run` on a fresh clone of commit a546de8 (run Y),
+`signoff run signoff/rawmul.toml` of `.ci/run` on a fresh clone of commit d935828 (run Z),
 with rawmul_core drawn and extracted (capacitance only) and every other block, rawmul_sqbias
-included, on the schematic. The rows marked R come from `signoff sim signoff/rawmul.toml` with
-the benches range, quadrants_high, model, ac, thd and dcsweep at commit 5d3f2a2, after the Y
-amplifier's load was split 3.8 : 4.2 (run R, the same extracted core); the other benches were
-not run again on that change, which leaves the standard range's front end within 7.3 µV
-(design note 46). The core's own row comes from `signoff run signoff/rawmul_core.toml` in the
-same `.ci/run` as run Y (run C3).
+included, on the schematic. The core's own row comes from `signoff run signoff/rawmul_core.toml`
+in the same `.ci/run` (run C4).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt, quadrant error | at most 10 % | 0.66 % | | | Y | met |
-| function, quadrant error | at most 10 % | 0.66 % | 3.68 % | 1.69 % | Y | met |
-| dc_nonlinearity | at most 3 % | 1.20 % | 3.75 % | 1.75 % | R | missed at ss_cold |
-| dc_nonlinearity_ranges, project row, 12 crossings | at most 3 % | 2.23 % | 4.43 % | 3.33 % | R | missed at ss 1.71 V −20 °C, ss 1.89 V at both temperatures and ff 1.71 V at both |
-| dc_nonlinearity_typical_cold and _typical_low, project rows | at most 3 % | 2.52 %, 2.27 % | | | R | met |
-| thd | at most 1 % | 0.291 % | 1.272 % | 0.168 % | R | missed at ss_cold |
-| thd_ranges, project row, 12 crossings | at most 1 % | 0.804 % | 1.272 % | 0.690 % | R | missed at ss 1.71 V −20 °C |
-| thd_typical_cold and _typical_low, project rows | at most 1 % | 0.557 %, 0.538 % | | | R | met |
-| bandwidth | at least 100 MHz | 458 MHz | 157 MHz | 632 MHz | R | met |
-| range_ratio, output change for vY from −40 to +40 mV at vX = +80 mV, high range over standard | 1.92 to 2.08 | 2.056 | 1.932 | 1.994 | R | met |
-| range_ratio_ranges, project row, 12 crossings, lowest and highest | 1.92 to 2.08 | 1.967, 2.068 | 1.932, 2.065 | 1.994, 2.056 | R | met |
-| offset_trimmed, worst of 20 samples | at most 1 % | 0.94 % | | | Y | met |
-| offset_untrimmed, sigma of 20 samples | reported | 7.35 % | | | Y | reported |
-| snr, worst of four points | at least 50 dB | 51.29 dB | | | Y | met |
-| power | at most 12 mW | 10.44 mW | | | Y | met |
-| stability, worst loop | at least 60 deg | 61.9 deg | 70.9 deg | 69.6 deg | Y | met |
-| startup, codes 0 and 63 | at most 1000 ns | 652 ns | 908 ns | 565 ns | Y | met |
-| model_k | at most 5 % | 0.02 % | 1.77 % | 0.50 % | Y | met |
-| trim_span, project row, 20 samples | 80 to 126 % | 80.6 to 127.1 % | | | Y | missed in 1 sample |
-| trim_span_corners, project row, nominal | 80 to 126 % | 97.1 % | 80.0 % | 119.4 % | Y | met |
-| function_high, project row | at most 10 % | 0.39 % | 2.08 % | 1.69 % | R | met |
-| feedthrough_high, project row | at most 2 % | 0.32 % | 0.41 % | 0.13 % | R | met |
-| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 3.14 % | 2.15 % | 0.55 % | C3, extracted core alone | missed at tt and ss_cold |
-| thd_stretch | at most 0.3 % | 0.291 % | | | R | met (stretch) |
-| bandwidth_stretch | at least 300 MHz | 458 MHz | | | R | met (stretch) |
+| function_tt, quadrant error | at most 10 % | 0.66 % | | | Z | met |
+| function, quadrant error | at most 10 % | 0.66 % | 3.67 % | 1.69 % | Z | met |
+| dc_nonlinearity | at most 3 % | 1.20 % | 3.75 % | 1.75 % | Z | missed at ss_cold |
+| dc_nonlinearity_ranges, project row, 12 crossings | at most 3 % | 2.23 % | 4.43 % | 3.33 % | Z | missed at ss 1.71 V −20 °C, ss 1.89 V at both temperatures and ff 1.71 V at both |
+| dc_nonlinearity_typical_cold and _typical_low, project rows | at most 3 % | 2.52 %, 2.27 % | | | Z | met |
+| thd | at most 1 % | 0.291 % | 1.272 % | 0.168 % | Z | missed at ss_cold |
+| thd_ranges, project row, 12 crossings | at most 1 % | 0.804 % | 1.272 % | 0.690 % | Z | missed at ss 1.71 V −20 °C |
+| thd_typical_cold and _typical_low, project rows | at most 1 % | 0.557 %, 0.538 % | | | Z | met |
+| bandwidth | at least 100 MHz | 458 MHz | 157 MHz | 632 MHz | Z | met |
+| range_ratio, output change for vY from −40 to +40 mV at vX = +80 mV, high range over standard | 1.92 to 2.08 | 2.056 | 1.932 | 1.994 | Z | met |
+| range_ratio_ranges, project row, 12 crossings, lowest and highest | 1.92 to 2.08 | 1.967, 2.068 | 1.932, 2.065 | 1.994, 2.056 | Z | met |
+| offset_trimmed, worst of 20 samples | at most 1 % | 0.75 % | | | Z | met |
+| offset_untrimmed, sigma of 20 samples | reported | 5.16 % | | | Z | reported |
+| snr, worst of four points | at least 50 dB | 51.29 dB | | | Z | met |
+| power | at most 12 mW | 10.44 mW | | | Z | met |
+| stability, worst loop | at least 60 deg | 61.9 deg | 70.9 deg | 69.6 deg | Z | met |
+| startup, codes 0 and 63 | at most 1000 ns | 652 ns | 908 ns | 565 ns | Z | met |
+| model_k | at most 5 % | 0.02 % | 1.77 % | 0.50 % | Z | met |
+| trim_span, project row, 20 samples | 80 to 126 % | 77.1 to 118.2 % | | | Z | missed in 1 sample |
+| trim_span_corners, project row, nominal | 80 to 126 % | 97.1 % | 80.0 % | 119.4 % | Z | met |
+| function_high, project row | at most 10 % | 0.39 % | 2.08 % | 1.69 % | Z | met |
+| feedthrough_high, project row | at most 2 % | 0.32 % | 0.41 % | 0.13 % | Z | met |
+| core_nonlinearity, project row of rawmul_core | at most 1.7 % | 3.14 % | 2.15 % | 0.55 % | C4, extracted core alone | missed at tt and ss_cold |
+| thd_stretch | at most 0.3 % | 0.291 % | | | Z | met (stretch) |
+| bandwidth_stretch | at least 300 MHz | 458 MHz | | | Z | met (stretch) |
 
 The project rows dc_nonlinearity_ranges and thd_ranges run each process corner at 1.71 and
 1.89 V and −20 and 105 °C; the table gives the worst crossing of each process corner, and the
@@ -109,13 +106,13 @@ DAC's replica and drive servos; the worst is the R-side TIA at tt. The squarer r
 figures are in the datasheet (block sqbias). The tighter budgets of the architecture's
 section 11 are not all met: dc_nonlinearity at most 2.0 % (missed at ss_cold), thd at most
 0.8 % (missed at ss_cold), snr at least 52 dB (51.29 dB) and range_ratio within 2.00 ± 3 %
-(1.932 at ss_cold, run R; the crossings span 1.932 to 2.068).
+(1.932 at ss_cold; the crossings span 1.932 to 2.068).
 Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
 core, a scratch configuration with samples at commit 971a9b6, design note 42); the specification sets that row at the nominal
 corners alone, and the cause is listed in signoff/pending.
 
 rawmul_core is clean in Magic's and the kit's KLayout DRC and matched by netgen LVS (80
-devices and 11 ports, run C3). The planted faults are caught: the layout fault (one squarer
+devices and 11 ports, run C4). The planted faults are caught: the layout fault (one squarer
 NMOS finger fewer) fails LVS, the squarer's outputs exchanged fail function_tt, the range
 control inverted fails range_ratio and v1p and v2p exchanged inside the core fail model_k.
 
