@@ -288,9 +288,7 @@ corner that the specification does not set for that row.
      - Z
 
 The trimmed offset, the spread before trim, the noise and the power are set at tt alone. The
-20 mismatch samples of run Z are other draws than those of run Y, because the kit draws each
-device's mismatch in the netlist's order and the Y amplifier has 12 devices fewer. The DC
-nonlinearity and the THD at ss_cold and the trim span over the 20 samples miss their limits
+DC nonlinearity and the THD at ss_cold and the trim span over the 20 samples miss their limits
 and are listed with their attempts (design notes 40, 41, 44 and 46). At ss cold the
 squarer's P rail is short of headroom (design note 38), and the THD there is set by the front
 end's and the TIA's distortion at 10 MHz (design note 40). The trim span's corner ratio fills
@@ -304,9 +302,7 @@ at 1.89 V and −20 °C and at 1.89 V and 105 °C, and with fast transistors at 
 temperatures. The THD misses with slow transistors at 1.71 V and −20 °C, the ss_cold corner
 itself. Every other crossing meets both limits. The range ratio spans 1.9316 (ss, 1.71 V,
 −20 °C) to 2.0682 (tt, 1.89 V, −20 °C), 0.6 % of the ratio inside its limits at each end; the
-high range compresses near threshold, which sets the low end (design note 46). Beside run Y,
-the Y amplifier's new load changed no DC nonlinearity by more than 0.006 points, and the THD
-by at most 0.021 points (ss_cold).
+high range compresses near threshold, which sets the low end (design note 46).
 
 .. list-table::
    :header-rows: 1

@@ -318,7 +318,7 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - set point of a Widlar current, a unit-finger share and a slow-cold boost (design note 44)
      - the rows at every crossing
    * - 37
-     - Range ratio 2.0806 at tt, 1.89 V, −20 °C: the extra input's share fell with overdrive; the high range compresses near threshold
+     - Range ratio 2.0806 at tt, 1.89 V, −20 °C (scratch): the extra input's share fell with overdrive; the high range compresses near threshold
      - blocks range_ratio
      - no extra input; load split 3.8 : 4.2 (design note 46); compression stays
      - range_ratio_ranges

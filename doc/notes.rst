@@ -1053,8 +1053,8 @@ first time, and with the 0.6-unit extra input of design note 44 it spanned 1.929
 1.71 V, −20 °C) to 2.0806 (tt, 1.89 V, −20 °C) (scratch, every crossing, whole channel with
 the schematic core): outside 1.92 to 2.08 at the top and 0.5 % inside it at the bottom.
 
-Cause. Split by stage (scratch, the Y amplifier with its phase inverter, VC from its own
-generator), the ratio has three parts. The small-signal doubling falls as gds/gm rises, from
+Cause. Split by stage (scratch, schematic, the Y amplifier with its phase inverter, VC from
+its own generator), the ratio has three parts. The small-signal doubling falls as gds/gm rises, from
 2.078 at ss cold to 2.020 at ff hot. The extra input, three short devices in series, has a
 longer channel than the fingers, and its share of the gain falls as the overdrive falls, so
 it works against the fingers' own trend. The largest part is the high range's cubic term: the
@@ -1069,8 +1069,8 @@ four times the input's cubic share for twice its linear share, and every device 
 driven from IN or from OUT. Only a load that sees half of the output swing through a divider
 would, and that draws signal current from Y, whose pin is a gate.
 
-Attempts (scratch, the Y amplifier alone at the thirteen crossings, with the squarer's share
-from the whole channel runs):
+Attempts (scratch, schematic, the Y amplifier alone at the thirteen crossings, with the
+squarer's share from the whole channel runs):
 
 1. The extra input of other geometries. Two unit-length devices in series (1.2/0.15 N) gave
    the same spread as the landed three (±3.78 % about the centre). A single short device
@@ -1091,7 +1091,10 @@ from the whole channel runs):
    The high range still compresses by 9.3 % at ss cold.
 
 The front end's standard-range transfer over ±40 mV is unchanged within 7.3 µV and its gain
-within 0.002 % at every crossing (scratch, the two amplifiers side by side). The range ratio
+within 0.002 % at every crossing (scratch, schematic, the two amplifiers side by side).
+Against run Y the DC nonlinearity moved by at most 0.006 points at any corner or crossing and
+the THD by at most 0.021 points (at ss_cold, to 1.272 %), and the bandwidth rose to 458, 157
+and 632 MHz with less capacitance on the Y amplifier's output (run Z, extracted core). The range ratio
 is now 1.9316 to 2.0682 over the crossings: 1.9316 at ss, 1.71 V, −20 °C and 2.0682 at tt,
 1.89 V, −20 °C, with 2.0555, 1.9316 and 1.9942 at tt, ss_cold and ff_hot (range, each corner
 and crossing, ``signoff sim`` with the extracted core at the commit of this note). The high

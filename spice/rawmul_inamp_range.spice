@@ -7,16 +7,11 @@
 * load is a copy of the input and the square term cancels. The range
 * switch acts on the gates of the switched half only: no switch carries
 * DC, so the trip point stays on VC in both ranges.
-* With the switched half off, the input's own gds stays on OUT, so the
-* fixed half is 3.8 units (ideal gain 8/3.8 = 2.11) in fingers 5 %
-* narrower than the input's, whose gds/gm follows the input's over the
-* corners, and the switched half is the other 4.2 units. The fixed half's
-* P fingers are about 1 % narrower than four times its N, and the switched
-* half's as much wider: the standard range's load keeps the input's ratio,
-* and the high range trips within 0.7 mV of VC at every crossing.
-* The high range's cubic term is not cancelled: the fixed half swings
-* twice as far as the input, so at low overdrive (slow, 1.71 V, -20 C)
-* the high range compresses by about 9 % at 40 mV, 0.2 % at tt.
+* With the switched half off, the input's own gds stays on OUT; the
+* fixed half is made smaller than half so that fingers of the input's
+* geometry, whose gds/gm follows the input's, make up for it. The high
+* range's cubic term is not cancelled: the fixed half swings twice as far
+* as the input, so the high range compresses near threshold.
 
 .subckt rawmul_inamp_range VDD VSS NW IN OUT RANGE
 
@@ -30,8 +25,11 @@ XMNI2 NI  IN  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 p
 XMPI1 OUT IN  PI  NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XMPI2 PI  IN  VDD NW sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* fixed load half, 3.8 units in 4 fingers (1.9 um N, 7.53 um P each): sets
-* the high range's gain, centred on the ratio's band over the corners
+* fixed load half, 3.8 units in 4 fingers (1.9 um N, 7.53 um P each): an
+* ideal high-range gain of 8/3.8 = 2.11, centred on the ratio's band over
+* the corners; its P is 1 % under four times its N, the switched half's as
+* much over, so the high range trips on VC while the standard range's
+* load keeps the input's P/N ratio
 XMNA1 OUT OUT NA  VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=4 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XMNA2 NA  OUT VSS VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=4 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XMPA1 OUT OUT PA  NW sky130_fd_pr__pfet_01v8 w=30.12 l=0.15 nf=4 ad=8.73 as=8.73 pd=60.82 ps=60.82

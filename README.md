@@ -32,7 +32,7 @@ amplifier and a phase inverter of the same kind, so yp passes the same stages in
 and the adders run at −1/2 on each input. The Y amplifier's diode load is split 3.8 : 4.2
 units, and RANGE high switches off the 4.2-unit part: the fixed 3.8 units set an ideal gain of
 2.11, which makes up for the input's own gds, so the ratio of the two ranges stays within
-1.92 to 2.08 at every crossing of the supply and temperature ranges.
+1.92 to 2.08 at every crossing of the supply and temperature ranges (run Z, extracted core).
 
 The squarer has 16 fingers an inverter, with its P sources on VDDQ and its N sources on VSSQ.
 rawmul_sqbias makes each rail with a common-source pass device in a flipped-follower loop, and
@@ -106,7 +106,7 @@ DAC's replica and drive servos; the worst is the R-side TIA at tt. The squarer r
 figures are in the datasheet (block sqbias). The tighter budgets of the architecture's
 section 11 are not all met: dc_nonlinearity at most 2.0 % (missed at ss_cold), thd at most
 0.8 % (missed at ss_cold), snr at least 52 dB (51.29 dB) and range_ratio within 2.00 ± 3 %
-(1.932 at ss_cold; the crossings span 1.932 to 2.068).
+(1.932 at ss_cold; the crossings span 1.932 to 2.068; run Z, extracted core).
 Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
 core, a scratch configuration with samples at commit 971a9b6, design note 42); the specification sets that row at the nominal
 corners alone, and the cause is listed in signoff/pending.
