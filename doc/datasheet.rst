@@ -11,9 +11,10 @@ ground VC, and puts out K·vX·vY as the pseudo-differential voltage OUTP − OU
 quarter-square multiplier built only from CMOS inverters, after the inverter multipliers of
 Machowski, Kuta, Jasielski and Kołodziejski (Fast Low Voltage Analog Four-Quadrant Multipliers
 Based on CMOS Inverters, section III.B). Every stage is an inverter of one unit finger (2/0.15
-NMOS and 8/0.15 PMOS, each a series pair; the Y amplifier's two load halves within 5 % of that
-width), so every stage is biased at the trip point VC of a replica inverter and needs no bias
-current of its own.
+NMOS and 8/0.15 PMOS, each a series pair, at least four fingers a device; the Y amplifier's two
+load halves within 5 % of that width), so every stage is biased at the trip point VC of a
+replica inverter and needs no bias current of its own. The squarer's NMOS are stacks of four
+4/0.15 devices, the unit's β at four times its gate area, to cut their flicker noise.
 
 ::
 
@@ -28,9 +29,10 @@ current of its own.
    bias     ─► PB, NLS, NB
    T5..T0   ─►[trimdac, squarer replica]─ 4·(code − 32) units into L and R
 
-X itself is the positive phase xp, and an inverting amplifier at unity gain gives xn. The Y
-amplifier and a phase inverter give yn and yp, so yp passes the same stages in both ranges.
-Four adders form v1p, v1n, v2p and v2n, and the squarer's four split-gate inverters put
+X itself is the positive phase xp, and an inverting amplifier at unity gain, whose load is a
+copy of its input, gives xn. The Y amplifier and a phase inverter of the same kind give yn and
+yp, so yp passes the same stages in both ranges. Four adders, each at −1/2 on both inputs,
+form v1p, v1n, v2p and v2n, and the squarer's four split-gate inverters, of 16 fingers each, put
 (βn + βp)(v1² − v2²), which is proportional to vX·vY, into the difference of the currents into
 L and R. Two inverter transimpedance amplifiers hold L and R near VC and turn the currents
 into voltages, which two PMOS followers buffer onto the outputs. A 6-bit current-steering DAC,
@@ -47,9 +49,14 @@ gates at the adders' idle level VA, carries four times its set point. The set po
 the squarer where its expansion cancels the front end's compression of vY, which grows at cold
 and at low supply. It is the sum of a Widlar current, which rises with temperature, and a tenth
 of a unit finger's current at VC, which falls with the supply, and a boost raises it at slow
-process, low supply and cold, where the unit finger carries less than two NB units. There a
-well loop also biases the core's n-well forward by about 0.32 V, and the N half runs harder
-than the P half, whose rail is short of headroom. Every other n-well is on VDD.
+process, low supply and cold, where the unit finger carries less than two NB units. There
+the N half runs harder than the P half, whose rail is short of headroom, and the well loop of
+rawmul_wellbias biases the core's n-well NWC forward, by about 0.32 V at ss cold: it acts
+where a PMOS replica at VC carries less than a resistor-defined floor, and not at tt or ff
+hot. Every other n-well is on VDD.
+
+The channel rawmul is a thin wrapper of rawmul_open, which brings each feedback loop out at a
+pair of pins, so that the loop bench breaks every loop on the channel's own netlist.
 
 2. Pins
 =======
@@ -89,7 +96,12 @@ The channel rawmul has the pins below. Analog voltages are given about VC.
 3. Operating conditions
 =======================
 
-Every figure of section 4 holds under the conditions below unless its row says otherwise.
+The channel is specified over the conditions below. Each figure of section 4 was taken at the
+corners or crossings that its row or table names, and holds there alone: the main table at
+the three sign-off corners that follow the conditions, and the crossing table at the fifteen
+points of the supply and temperature ranges that it lists. Nothing was run between those
+points. The DC nonlinearity misses its limit at ss_cold and at four more crossings, and the
+THD at ss_cold (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +118,9 @@ Every figure of section 4 holds under the conditions below unless its row says o
    * - Load
      - 500 fF on each output
    * - Range and trim
-     - standard range, trim code 32
+     - standard range, trim code 32, unless the row names others
+   * - Mismatch
+     - none, unless the row names its samples
    * - Full scale (FS)
      - V(+80, +80) − V(0, 0) in mV, taken at the same trim code as the figure it scales
 
@@ -134,13 +148,6 @@ specification sets on the extracted core were simulated with rawmul_core drawn a
      - extracted core
    * - C4
      - the whole ``signoff run signoff/rawmul_core.toml`` of the same ``.ci/run``
-     - extracted core alone
-   * - Y
-     - the whole ``signoff run signoff/rawmul.toml`` of ``.ci/run`` on a fresh clone of
-       commit a546de8, before the Y amplifier's load was split 3.8 : 4.2 (design note 46)
-     - extracted core
-   * - C3
-     - the whole ``signoff run signoff/rawmul_core.toml`` of the ``.ci/run`` of run Y
      - extracted core alone
    * - Q
      - ``python3 benches/blocks/run.py --benches sqbias tt ss_cold ff_hot`` at commit
@@ -178,13 +185,15 @@ corner that the specification does not set for that row.
      - 3.67 %
      - 1.69 %
      - Z
-   * - DC nonlinearity
+   * - DC nonlinearity; also missed at ss 1.89 V −20 °C, ss 1.89 V 105 °C, ff 1.71 V
+       −20 °C and ff 1.71 V 105 °C (crossing table below)
      - at most 3 %
      - 1.20 %
      - 3.75 % (missed)
      - 1.75 %
      - Z
-   * - THD, 80 mV at 10 MHz on vY
+   * - THD, 80 mV at 10 MHz on vY; missed at ss_cold alone of the fifteen points run
+       (crossing table below)
      - at most 1 %
      - 0.291 %
      - 1.272 % (missed)
@@ -208,7 +217,8 @@ corner that the specification does not set for that row.
      -
      -
      - Z
-   * - Range ratio, high over standard
+   * - Range ratio: output change for vY from −40 to +40 mV at vX = +80 mV, high range
+       over standard
      - 1.92 to 2.08
      - 2.056
      - 1.932
@@ -287,22 +297,23 @@ corner that the specification does not set for that row.
      - 0.50 %
      - Z
 
-The trimmed offset, the spread before trim, the noise and the power are set at tt alone. The
-DC nonlinearity and the THD at ss_cold and the trim span over the 20 samples miss their limits
-and are listed with their attempts (design notes 40, 41, 44 and 46). At ss cold the
-squarer's P rail is short of headroom (design note 38), and the THD there is set by the front
-end's and the TIA's distortion at 10 MHz (design note 40). The trim span's corner ratio fills
-the window, so the mismatch spread takes samples outside it (design note 41).
+The trimmed offset, the spread before trim, the noise and the power are set at tt alone. A
+ratio of K fitted by least squares over each range's own span, as the DC nonlinearity row fits
+K, is another figure than the range ratio row's, and was not run. The misses marked here and in
+the crossing table are listed with their attempts in the pending list (design notes 40, 41 and
+44). At ss cold the squarer's P rail is short of headroom (design note 38), and the THD there
+is set by the front end's and the TIA's distortion at 10 MHz (design note 40). The trim span's
+corner ratio fills the window, so the mismatch spread takes samples outside it (design note
+41).
 
 The DC nonlinearity, the THD and the range ratio are also run at each crossing of the supply
 and temperature ranges, with the process corner's own resistors and capacitors (run Z). The
 table below gives them; the typical rows at 1.8 V and −20 °C and at 1.71 V and 27 °C carry no
-range ratio. The DC nonlinearity misses its limit with slow transistors at 1.71 V and −20 °C,
-at 1.89 V and −20 °C and at 1.89 V and 105 °C, and with fast transistors at 1.71 V at both
-temperatures. The THD misses with slow transistors at 1.71 V and −20 °C, the ss_cold corner
-itself. Every other crossing meets both limits. The range ratio spans 1.9316 (ss, 1.71 V,
-−20 °C) to 2.0682 (tt, 1.89 V, −20 °C), 0.6 % of the ratio inside its limits at each end; the
-high range compresses near threshold, which sets the low end (design note 46).
+range ratio. The DC nonlinearity misses its limit at the five points marked, the THD at one,
+ss_cold, and every other point of the table meets both limits. The range ratio meets its limits
+at every point run, from 1.9316 (ss, 1.71 V, −20 °C) to 2.0682 (tt, 1.89 V, −20 °C), 0.6 % of
+the ratio inside them at each end; its spread comes mostly from the high range's compression
+near threshold (design note 46).
 
 .. list-table::
    :header-rows: 1
@@ -420,9 +431,10 @@ at tt alone, where the boost carries no current; the output noise at ss cold was
 The plots below are made by benches/plots.py from the data of runs A, C and M, with
 ``make plots``. Each plot's footnote names its run. Runs A (the whole signoff run at commit
 ca4d24e), C (the step bench on the schematic at ca4d24e) and M (``make records`` at ce2bae3)
-are of the design before the core's well bias, the split Y amplifier, the level-shift servo,
-the trim DAC changes, the squarer's rails and X's positive phase from the input. The plots are
-older than every figure of section 4 and were not made again for this landing.
+are of an earlier design, which lacked the core's well bias, the level-shift servo, the
+squarer's rails and X's positive phase from the input, and had another Y amplifier and trim
+DAC. The curves are that design's, and none of the figures of section 4 can be read from
+them.
 
 .. figure:: dc_transfer.png
 
@@ -665,8 +677,8 @@ The model follows the channel's gain, offset and range ratio within 1.8 % at eve
 bandwidth, from block responses on the schematic, is 4 to 13 % above the channel's with the
 extracted core. Its form carries a cubic compression of each input alone, which at ss cold
 does not hold the expansion that the forward-biased core gives there, so its surface must not
-stand in for the dcsweep bench; the model's own DC nonlinearity was not taken for this
-landing (``make records`` was not run).
+stand in for the dcsweep bench; the model's own DC nonlinearity was not taken
+from this fit (``make records`` was not run on this design).
 
 ``make records`` fits the model again at each corner and writes its linearity surface (vX and
 vY on a 33 × 33 grid, build/model/CORNER/surface.csv, with its DC nonlinearity in summary.txt)
@@ -676,9 +688,9 @@ ratio, a monotonic trim sweep and its span, the fault output for unknown and out
 and the pole's time constant, and exits non-zero on any failure.
 
 A planted fault exchanges the nets v1p and v2p inside rawmul_core, in the schematic and the
-layout script alike. No block's gain changes, while the channel's K collapses (−0.85 /V at
-tt), so k_error_pct reads 2220 to 4750 % over the three corners and model_k fails (faults
-check of run A; run Z's faults check catches it too).
+layout script alike. No block's gain changes, while the channel's K collapses (0.79 /V at
+tt against the model's 20.18 /V), so k_error_pct reads 2451, 3777 and 1549 % at tt, ss_cold
+and ff_hot and model_k fails (faults check of run Z).
 
 8. What was not run
 ===================
@@ -687,24 +699,27 @@ The items below were not run or are not built, and are listed in the project's p
 with their figures.
 
 * The DC nonlinearity and the THD at ss_cold and the trim span over 20 samples miss their
-  limits after the recorded attempts. The DC nonlinearity also misses at four other crossings
-  of the supply and temperature ranges (section 4). The drawn core's own nonlinearity misses
-  the project's 1.7 %, because the squarer's set point now cancels the front end's
-  compression rather than the core's own error.
+  limits after the recorded attempts. The DC nonlinearity also misses at four more crossings
+  of the supply and temperature ranges: with slow transistors at 1.89 V and −20 °C and at
+  1.89 V and 105 °C, and with fast transistors at 1.71 V and −20 °C and at 1.71 V and 105 °C
+  (section 4). The THD meets its limit at the other fourteen points run, and neither row was
+  run between those points. The drawn core's own nonlinearity misses the project's 1.7 %,
+  because the squarer's set point cancels the front end's compression rather than the core's
+  own error.
 * The rails' noise at ss cold is above their 200 µV budget (run Q), and the channel's output
   noise was run at tt alone.
-* Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
-  core, a scratch configuration at commit 971a9b6, design note 42); the specification sets that row at the nominal corners, and
-  an offset trim of the X path, which the cause asks for, is not built.
+* Over five mismatch samples at tt the DC nonlinearity was 5.24 to 7.95 % at commit 971a9b6
+  (dcsweep, extracted core, a scratch configuration, design note 42), and it was not run with
+  mismatch on this design; the specification sets that row at the nominal corners, and an
+  offset trim of the X path, which the cause asks for, is not built.
 * A front-end gain that follows the overdrive was tried and not built; the core's well bias
   and the squarer's rail control stand in for it at ss cold.
-* The TIA's loop gain is 3.3 to 8.6 over the corners (loop, extracted core, at commit
-  971a9b6) against a budget of 20, and the balance of
-  N and P strength in the front end is measured only.
+* The TIA's loop gain is 3.3 to 8.9 over the corners (loop, run Z) against a budget of 20,
+  and the balance of N and P strength in the front end is measured only.
 * Mismatch was simulated at tt alone, as the specification sets it, and only the core is drawn
   and extracted; the other blocks, rawmul_sqbias among them, are simulated on the schematic.
 * The plots of section 5, the model records (``make records``) and the block record
-  (``make blocks``, but for the sqbias bench of run Q) were not made again for this landing.
+  (``make blocks``, but for the sqbias bench of run Q) were not made from this design.
 * The step response comes from the schematic, not from the extracted core.
 * The model carries no noise, no supply or temperature dependence within a corner, no mismatch
   and no second pole.

@@ -270,7 +270,7 @@ for the channel's benches in the whole signoff run of CI, (block BENCH, CORNER) 
      - blocks range_ratio
      - Y keeps its phase inverter in both ranges and X alone takes its positive phase from
        the input (design note 39): range_ratio 2.069, 1.941 and 2.044 (range, each corner,
-       run X of the datasheet, extracted core)
+       run X of the design notes, extracted core)
      - range_ratio, function_high and feedthrough_high at three corners
    * - 33
      - rawmul_cmcomp is sized for the landed squarer and sits on VDD and VSS, so with a

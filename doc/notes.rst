@@ -7,7 +7,9 @@ attempts at a limit still missed are recorded at the end. Figures are from the s
 unless they say that they come from the extracted core (rawmul_core drawn by
 layout/rawmul_core.py and extracted by signoff, capacitance only). The model bench's
 figures compare the model, fitted from block simulations on the schematic, with the channel
-on the extracted core. Each figure names its run in one of three ways.
+on the extracted core. Each note is written as of its fix: its "now" is the design of that
+time, and a later note may change it. The datasheet gives the present design and figures.
+Each figure names its run in one of the ways below.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +31,12 @@ on the extracted core. Each figure names its run in one of three ways.
      - the whole ``signoff run signoff/rawmul.toml`` at commit b135fae, the first whole
        run with the squarer's rails
    * - run X
-     - the whole ``signoff run signoff/rawmul.toml -j 4`` at commit 5c0560b, the
-       datasheet's run X
+     - the whole ``signoff run signoff/rawmul.toml -j 4`` at commit 5c0560b
+   * - run Y, run C3
+     - the whole ``.ci/run`` on a fresh clone of commit a546de8: its ``signoff run`` of
+       signoff/rawmul.toml (Y) and of signoff/rawmul_core.toml (C3)
+   * - run Z, run C4
+     - the same at commit d935828, the datasheet's runs Z and C4
 
 1. Wide devices trip low
 ========================
@@ -491,7 +497,7 @@ large ones, not from the single-device references: doubling dV to about 180 mV w
 replica, and references of W = 4, L = 4 devices, brought the span to 77.4 to 110.3 % over 20
 samples at tt (scratch seeds), but the span's ratio from ss cold to ff hot rose to 1.59,
 wider than the row's window of 1.575, so the nominal span is 80.1 % at ss cold and 127.2 %
-at ff hot (scratch). The row trim_span is now judged over the 20 samples, where it is met, and a row
+at ff hot (scratch). The row trim_span was then judged over the 20 samples, where it was met, and a row
 trim_span_corners holds the nominal span at every corner and is listed. Taking the static pins
 from v(vdd) first broke the range bench, which altered the old range source by name; the range
 level is now a source of its own that the bench alters.
@@ -569,7 +575,7 @@ level-shift and trim changes of notes 13, 14 and 20.
      - 8.10 % (dcsweep, ss_cold)
 
 The whole signoff run of CI at commit 632c115 gives 4.53 % at tt, 8.10 % at ss cold and
-1.86 % at ff hot (dcsweep, extracted core), so the row is now met at ff hot.
+1.86 % at ff hot (dcsweep, extracted core), so the row was then met at ff hot.
 
 The project row core_nonlinearity (the drawn core alone,
 at most 1.7 %) has one attempt, the compressive adder load of note 19, which was not kept.
@@ -612,8 +618,8 @@ table gives each with its best figure.
      - the same, well bias at tt too (scratch, core alone only)
      - core 1.39 % at tt at 0.2 V, but 161 µA of common-mode current a side, 0.58 mW
 
-The row is now met at ss cold and ff hot and missed at tt, where the well loop is off. The
-core_nonlinearity row is met at ss cold (1.01 %) and ff hot (0.16 %) and missed at tt
+The row was then met at ss cold and ff hot and missed at tt, where the well loop is off. The
+core_nonlinearity row was met at ss cold (1.01 %) and ff hot (0.16 %) and missed at tt
 (2.46 %, core, each corner, extracted core).
 
 32. DC sweep time
@@ -838,11 +844,11 @@ output being a small difference of large currents (note 28); a replica with more
 at the same density, with the copies scaled to match, is the next lever, at the cost of
 area and of the DAC's servo load.
 
-With the rail control the drawn core alone gives 0.66, 2.14 and 1.45 % at tt, ss cold and
+With the rail control the drawn core alone gave 0.66, 2.14 and 1.45 % at tt, ss cold and
 ff hot (core, each corner, whole ``signoff run signoff/rawmul_core.toml`` at commit 971a9b6):
-the project row core_nonlinearity is now met at tt and missed at ss cold, where the squarer's
-P rail is at its headroom (note 38). The whole channel run at commit 5c0560b (run X of the
-datasheet, extracted core) gives 2.15, 3.82 and 1.54 % for dc_nonlinearity and 0.366, 1.224 and 0.181 % for
+the project row core_nonlinearity was then met at tt and missed at ss cold, where the
+squarer's P rail is at its headroom (note 38). The whole channel run at commit 5c0560b (run
+X, extracted core) gave 2.15, 3.82 and 1.54 % for dc_nonlinearity and 0.366, 1.224 and 0.181 % for
 THD; run W's 3.64 % at ss cold became 3.82 % with this note's filter and rail changes.
 
 42. DC nonlinearity over mismatch
@@ -1016,16 +1022,15 @@ and the present 4.75 times puts its operating point back on the earlier one.
      - 3.58
      - not run
 
-The three-curve copy reads low where the error peaks on the inner curves of vX: at ss,
-1.89 V and −20 °C it gave 2.56 % against the whole bench's 3.12 % (dcsweep, run Y of the
-datasheet, extracted core). At ss, 1.89 V and 105 °C
-and at ff, 1.71 V and 105 °C the front end's own product carries a square term in vY of
-about 3.5 % of its own (same scratch runs), which no setting of the squarer's even law
-removes. The crossings still missed are listed with the rows dc_nonlinearity_ranges and
-thd_ranges in the pending list. The figures of the final form at every crossing are those of
-run Y in the datasheet, section 4. The drawn core alone now misses the project's 1.7 % at tt
-as well (run C3), because the set point cancels the front end's compression rather than the
-core's own error.
+The three-curve copy reads low where the error peaks on the inner curves of vX: at ss, 1.89 V
+and −20 °C it gave 2.56 % against the whole bench's 3.12 % (dcsweep, run Y, extracted core). At
+ss, 1.89 V and 105 °C and at ff, 1.71 V and 105 °C the front end's own product carries a square
+term in vY of about 3.5 % of its own (same scratch runs), which no setting of the squarer's
+even law removes. The crossings still missed are listed with the rows dc_nonlinearity_ranges
+and thd_ranges in the pending list. The form of this note gave the figures of run Y at every
+crossing; those of the present design are in the datasheet, section 4. With it the drawn core
+alone misses the project's 1.7 % at tt as well (run C3), because the set point cancels the
+front end's compression rather than the core's own error.
 
 The squarer's expansion also raises the high range's gain at ±40 mV, where the core sees the
 full ±80 mV: the range ratio rose from 2.069 to 2.087 at tt (range, tt, the stopped .ci/run
@@ -1104,7 +1109,7 @@ the high range's cubic term at low overdrive sets both ends and is not mended he
 
 The mismatch samples changed with the netlist: the kit draws each device's mismatch in the
 netlist's order, so with 12 devices fewer in the Y amplifier every later device draws other
-values under the same seeds. The whole run after the change (run Z of the datasheet) gives a
+values under the same seeds. The whole run after the change (run Z) gives a
 trim span of 77.1 to 118.2 % over its 20 samples, one below 80 %, against 80.6 to 127.1 %,
 one above 126 %, in run Y; the trimmed offset's worst sample is 0.75 % and the untrimmed
 sigma 5.16 % of full scale. The samples' mean span is 99.6 % with a sigma of 11.0 %, against

@@ -222,8 +222,9 @@ CwYQ  YQ  VSS 2f
 * The replica's output is the small difference of large currents, so a
 * trip-point offset between it and VC moves it in the first order and dV
 * only in the second. dV is twice the squarer's full-scale drive, which
-* cuts that share by four, and the replica is half the old size to hold
-* the current; the corner ratios of the replica current stay within 3 %.
+* cuts that share by four, and the copies are of two fingers to hold the
+* current at that dV; the corner ratios of the replica current stay
+* within 3 %.
 .subckt rawmul_trimdac_ref VDD VSS VDDQ VSSQ NW VC VA NB PRO PR NQO NQ
 
 XDRV    VDD   VSS   VC    VA    NB    VP    VM    NQO   NQ    rawmul_trimdac_drive
@@ -255,7 +256,8 @@ XSB     PRO   VC    ts    VSS  sky130_fd_pr__nfet_01v8 w=8  l=1    ad=2.32 as=2.
 XSPD    Y     Y     VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSPO    PRO   Y     VDD   VDD  sky130_fd_pr__pfet_01v8 w=8  l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The 8.8 kohm in series with the Miller cap puts a zero near the second
-* pole at M; with 4.4 kohm the margin was 51 degrees at ff hot.
+* pole at M, for the loop's margin at ff hot (RAWMUL design notes,
+* note 41).
 XSCC    PR    mz    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRZ1    mz    mz1   VSS  rawmul_trimdac_string
 XRZ2    mz1   mz2   VSS  rawmul_trimdac_string
@@ -338,9 +340,9 @@ XND28  NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58
 
 * PMOS reference, 24 NS copies into 24 W=4 L=4 diodes
 * A W=4 L=4 device is worth four units at the units' density, so Iu is
-* near 0.37 uA at tt. Four times the area of the old W=2 L=2 references
-* brings the diode and mirror mismatch near 1.5 %, for about 40 % more
-* gate load on NS and PB.
+* near 0.37 uA at tt. Four times the area of a W=2 L=2 device brings the
+* diode and mirror mismatch near 1.5 %, for about 40 % more gate load on
+* NS and PB.
 XMA1   PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA2   PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA3   PB NS VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -6,55 +6,16 @@ voltage of up to ±80 mV about the artificial ground VC, and puts K·vX·vY out 
 pseudo-differential voltage OUTP − OUTN. The core is a quarter-square multiplier built only
 from CMOS inverters, after the inverter multipliers of Machowski, Kuta, Jasielski and
 Kołodziejski (Fast Low Voltage Analog Four-Quadrant Multipliers Based on CMOS Inverters,
-section III.B). The channel runs from 1.71 to 1.89 V over −20 to 105 C with nfet_01v8,
-pfet_01v8, res_high_po and cap_mim_m3_1 only.
+section III.B). It uses nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only, and is
+specified from 1.71 to 1.89 V over −20 to 105 °C. Its figures were taken at the corners and
+crossings of those ranges that the results below name, and hold there alone; the DC
+nonlinearity misses its limit at five of them and the THD at one.
 
-```
- X ─50Ω─┬──────────────────────────────────── xp ─┐
-        └─►[inamp −1]───────────────────────── xn ─┤   rawmul_core (drawn)
- Y ─50Ω───►[inamp_range −1|−2]─┬─►[polinv −1]─ yp ─┼─► adders, v1p = −(xp + yp)/2 ...
-             ▲ RANGE           └────────────── yn ─┘   squarer, P on VDDQ, N on VSSQ
-                                                        │ L                 │ R
- vcgen    ─► VC pin                                    [tia, Rf 2.2 kΩ]    [tia]
- wellbias ─► NWC, forward at slow and cold              │                   │
- sqbias   ─► VDDQ, VSSQ, VA, from squarer replicas    [outbuf]─► OUTN     [outbuf]─► OUTP
- bias     ─► PB, NLS, NB
- T5..T0   ─►[trimdac, squarer replica]─ 4·(code − 32) units into L and R
-```
-
-Every inverter is built of the same finger (2/0.15 N and 8/0.15 P, each a series pair, at
-least four fingers a device), so each stage is biased at the replica's trip point VC; the
-two halves of the Y amplifier's load are fingers within 5 % of that width. The
-squarer's NMOS are stacks of four 4/0.15 devices, the unit's β at four times its gate area,
-to cut their flicker noise. X's positive phase is X itself, and its negative phase comes from
-an inverting amplifier at unity gain with a load that is a copy of its input. Y passes its
-amplifier and a phase inverter of the same kind, so yp passes the same stages in both ranges,
-and the adders run at −1/2 on each input. The Y amplifier's diode load is split 3.8 : 4.2
-units, and RANGE high switches off the 4.2-unit part: the fixed 3.8 units set an ideal gain of
-2.11, which makes up for the input's own gds, so the ratio of the two ranges stays within
-1.92 to 2.08 at every crossing of the supply and temperature ranges (run Z, extracted core).
-
-The squarer has 16 fingers an inverter, with its P sources on VDDQ and its N sources on VSSQ.
-rawmul_sqbias makes each rail with a common-source pass device in a flipped-follower loop, and
-a slow loop moves each rail until a replica of 16 squarer fingers, gates on VA (the adders'
-idle level, from a copy of the adders), carries four times its set point. The set point puts
-the squarer where its expansion cancels the front end's compression of vY, which grows at cold
-and at low supply: it is a Widlar current, which rises with temperature, plus a tenth of a unit
-finger's current at VC, which falls with the supply, and a boost where the unit finger carries
-less than two NB units (slow, 1.71 V, cold). Part of it sits on the core's well, so the N half
-runs harder than the P half, whose rail is short of headroom at ss cold. Every
-n-well is on VDD except the core's, NWC, which rawmul_wellbias biases forward where a PMOS
-replica at VC carries less than a resistor-defined floor, about 0.32 V at ss cold and none at
-tt and ff hot. The trim DAC's unit follows a replica of the squarer's fingers on the same
-rails, well and gate level, and code 32 is its zero. rawmul is a thin wrapper of rawmul_open,
-which brings each feedback loop out at a pair of pins so that the loop bench breaks every loop
-on the channel's own netlist.
-
-rawmul_core is drawn by layout/rawmul_core.py in one common-centroid array of two rows: each
-adder in two halves and the squarer's four inverters, the lower row the upper turned by 180
-degrees, with dummies at every row end, one n-well on NW and a substrate ring to VSS
-(156.25 × 87.73 µm). The channel's benches simulate it extracted, capacitance only. The
-picture, doc/rawmul_core.png, is made by
+The datasheet, doc/datasheet.rst, describes each block and its bias (section 1), the pins and
+conditions, every figure with the run that made it, the model and the layout. rawmul_core,
+the four adders and the squarer, is drawn by layout/rawmul_core.py in one common-centroid
+array, and the channel's benches simulate it extracted, capacitance only; every other block is
+simulated on the schematic. The picture, doc/rawmul_core.png, is made by
 `klayout -zz -r layout/plot_core.py -rd gds=build/gds/rawmul_core.gds -rd png=doc/rawmul_core.png`
 after `make gds`.
 
@@ -71,11 +32,11 @@ in the same `.ci/run` (run C4).
 |---|---|---|---|---|---|---|
 | function_tt, quadrant error | at most 10 % | 0.66 % | | | Z | met |
 | function, quadrant error | at most 10 % | 0.66 % | 3.67 % | 1.69 % | Z | met |
-| dc_nonlinearity | at most 3 % | 1.20 % | 3.75 % | 1.75 % | Z | missed at ss_cold |
-| dc_nonlinearity_ranges, project row, 12 crossings | at most 3 % | 2.23 % | 4.43 % | 3.33 % | Z | missed at ss 1.71 V −20 °C, ss 1.89 V at both temperatures and ff 1.71 V at both |
+| dc_nonlinearity | at most 3 % | 1.20 % | 3.75 % | 1.75 % | Z | missed at ss_cold, and at four more crossings: ss 1.89 V −20 °C and 105 °C, ff 1.71 V −20 °C and 105 °C (dc_nonlinearity_ranges) |
+| dc_nonlinearity_ranges, project row, 12 crossings | at most 3 % | 2.23 % | 4.43 % | 3.33 % | Z | missed at five crossings: ss 1.71 V −20 °C (ss_cold), ss 1.89 V at both temperatures and ff 1.71 V at both; met at the seven others |
 | dc_nonlinearity_typical_cold and _typical_low, project rows | at most 3 % | 2.52 %, 2.27 % | | | Z | met |
-| thd | at most 1 % | 0.291 % | 1.272 % | 0.168 % | Z | missed at ss_cold |
-| thd_ranges, project row, 12 crossings | at most 1 % | 0.804 % | 1.272 % | 0.690 % | Z | missed at ss 1.71 V −20 °C |
+| thd | at most 1 % | 0.291 % | 1.272 % | 0.168 % | Z | missed at ss_cold; met at the other fourteen points run (thd_ranges and the typical rows) |
+| thd_ranges, project row, 12 crossings | at most 1 % | 0.804 % | 1.272 % | 0.690 % | Z | missed at one crossing, ss 1.71 V −20 °C (ss_cold); met at the eleven others |
 | thd_typical_cold and _typical_low, project rows | at most 1 % | 0.557 %, 0.538 % | | | Z | met |
 | bandwidth | at least 100 MHz | 458 MHz | 157 MHz | 632 MHz | Z | met |
 | range_ratio, output change for vY from −40 to +40 mV at vX = +80 mV, high range over standard | 1.92 to 2.08 | 2.056 | 1.932 | 1.994 | Z | met |
@@ -107,19 +68,21 @@ figures are in the datasheet (block sqbias). The tighter budgets of the architec
 section 11 are not all met: dc_nonlinearity at most 2.0 % (missed at ss_cold), thd at most
 0.8 % (missed at ss_cold), snr at least 52 dB (51.29 dB) and range_ratio within 2.00 ± 3 %
 (1.932 at ss_cold; the crossings span 1.932 to 2.068; run Z, extracted core).
-Over five mismatch samples at tt the DC nonlinearity is 5.24 to 7.95 % (dcsweep, extracted
-core, a scratch configuration with samples at commit 971a9b6, design note 42); the specification sets that row at the nominal
-corners alone, and the cause is listed in signoff/pending.
+Over five mismatch samples at tt the DC nonlinearity was 5.24 to 7.95 % at commit 971a9b6
+(dcsweep, extracted core, a scratch configuration with samples, design note 42), and it was
+not run with mismatch on this design; the specification sets that row at the nominal corners
+alone, and the cause is listed in signoff/pending.
 
 rawmul_core is clean in Magic's and the kit's KLayout DRC and matched by netgen LVS (80
-devices and 11 ports, run C4). The planted faults are caught: the layout fault (one squarer
+devices and 11 ports, run C4). The planted faults are caught (faults checks of runs Z and
+C4): the layout fault (one squarer
 NMOS finger fewer) fails LVS, the squarer's outputs exchanged fail function_tt, the range
 control inverted fails range_ratio and v1p and v2p exchanged inside the core fail model_k.
 
 Rows still missed and parts not built yet are listed in signoff/pending, which CI prints.
 Design failures and the attempts at missed rows are in doc/notes.rst, and the design review
 table in doc/design_review.rst. The block record, doc/blocks.md, is from `make blocks` at
-commit 971a9b6.
+commit 971a9b6, an earlier design, and was not made from this one.
 
 ## 2. Use
 
