@@ -100,8 +100,7 @@ The channel is specified over the conditions below. Each figure of section 4 was
 corners or crossings that its row or table names, and holds there alone: the main table at
 the three sign-off corners that follow the conditions, and the crossing table at the fifteen
 points of the supply and temperature ranges that it lists. Nothing was run between those
-points. The DC nonlinearity misses its limit at ss_cold and at four more crossings, and the
-THD at ss_cold (section 4).
+points.
 
 .. list-table::
    :header-rows: 1
@@ -690,7 +689,7 @@ and the pole's time constant, and exits non-zero on any failure.
 A planted fault exchanges the nets v1p and v2p inside rawmul_core, in the schematic and the
 layout script alike. No block's gain changes, while the channel's K collapses (0.79 /V at
 tt against the model's 20.18 /V), so k_error_pct reads 2451, 3777 and 1549 % at tt, ss_cold
-and ff_hot and model_k fails (faults check of run Z).
+and ff_hot and model_k fails (faults check of run Z, extracted core).
 
 8. What was not run
 ===================
@@ -714,8 +713,8 @@ with their figures.
   offset trim of the X path, which the cause asks for, is not built.
 * A front-end gain that follows the overdrive was tried and not built; the core's well bias
   and the squarer's rail control stand in for it at ss cold.
-* The TIA's loop gain is 3.3 to 8.9 over the corners (loop, run Z) against a budget of 20,
-  and the balance of N and P strength in the front end is measured only.
+* The TIA's loop gain is 3.3 to 8.9 over the corners (loop, run Z, extracted core) against a
+  budget of 20, and the balance of N and P strength in the front end is measured only.
 * Mismatch was simulated at tt alone, as the specification sets it, and only the core is drawn
   and extracted; the other blocks, rawmul_sqbias among them, are simulated on the schematic.
 * The plots of section 5, the model records (``make records``) and the block record

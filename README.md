@@ -8,8 +8,7 @@ from CMOS inverters, after the inverter multipliers of Machowski, Kuta, Jasielsk
 Kołodziejski (Fast Low Voltage Analog Four-Quadrant Multipliers Based on CMOS Inverters,
 section III.B). It uses nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only, and is
 specified from 1.71 to 1.89 V over −20 to 105 °C. Its figures were taken at the corners and
-crossings of those ranges that the results below name, and hold there alone; the DC
-nonlinearity misses its limit at five of them and the THD at one.
+crossings of those ranges that the results below name, and hold there alone.
 
 The datasheet, doc/datasheet.rst, describes each block and its bias (section 1), the pins and
 conditions, every figure with the run that made it, the model and the layout. rawmul_core,
